@@ -10,6 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: stage
 
 include mk/rtl.mk
+include mk/layout.mk
 
 # Run the stage at the typical corner and print its figures
 stage: rtl
@@ -18,8 +19,8 @@ stage: rtl
 test:
 	$(PYTHON) -m pytest -v tests
 
-# Run the tests, the sequencer testbench and every sign-off configuration
-check: rtl test
+# Run the tests, then every sign-off configuration on the drawn blocks
+check: rtl layout test
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
