@@ -5,6 +5,7 @@ if {[catch {
 
 puts "frolt_cap_pair: drawing"
 drc off
+units internal
 snap internal
 
 proc um {value} {
