@@ -65,8 +65,8 @@ XS1 VIN GATE_IN B1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.99 l=0.15 ad=0.87 as=0.87
 XS2 VIN GATE_IN B2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.99 l=0.15 ad=0.87 as=0.87 pd=6.56 ps=6.56
 
 * Top plate to VCM, phi1e
-XSXN VX PHI1E VCM VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16   $ as the next stage, this switch carries the ramp current of both plates while the top plate must stay on VCM: 1.5 um left 7 kohm and a 0.3 V lag at ss_cold; standard VT for low leakage on the summing node
-XSXP VX PHI1EB VCM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ mostly offsets the NMOS channel charge
+XSXN VX PHI1E VCM VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.2 ps=19.7   $ low-threshold, so its resistance stays within 200 ohm over corners: it carries the next stage's ramp current
+XSXD VX PHI1EB VX VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2   $ half-size dummy: takes back the channel charge and gate feedthrough that XSXN leaves on VX
 
 * Feedback boot, phi2
 * The same circuit as the input boot, lifted from VOUT, where the ramp drives it directly.

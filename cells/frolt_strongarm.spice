@@ -5,14 +5,14 @@
 XM0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Input pair
-XM1 SP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ lvt for headroom at 0.65 V; 1 um2 trades 7.5 mV offset sigma for a small kickback
-XM2 SN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM1 SP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ lvt for headroom at 0.65 V; 1 um2 trades 7.5 mV offset sigma for a small kickback
+XM2 SN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Kickback cancellation
 * The channels of these half-size devices empty as CLK rises while the input pair's channels fill,
 * so the two charges mostly cancel on the inputs, whose source impedances differ.
-XDP CLK INP CLK VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XDN CLK INN CLK VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDP CLK INP CLK VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDN CLK INN CLK VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Latch
 XM3 LP LN SP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -5,18 +5,18 @@
 XPDI PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPDP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDS LB PDB VREFN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 130 ohm: moves the taps by under 1 mV
-XR1 LB N1 VSS sky130_fd_pr__res_high_po_0p69 l=25.4   $ 12.5 kohm units: 8 uA, 6.4 uW across the ladder
-XR2 N1 N2 VSS sky130_fd_pr__res_high_po_0p69 l=25.4
-XR3 N2 TAPL VSS sky130_fd_pr__res_high_po_0p69 l=25.4
-XR4 TAPL N4 VSS sky130_fd_pr__res_high_po_0p69 l=25.4
-XR5 N4 TAPH VSS sky130_fd_pr__res_high_po_0p69 l=25.4
-XR6 TAPH N6 VSS sky130_fd_pr__res_high_po_0p69 l=25.4
-XR7 N6 N7 VSS sky130_fd_pr__res_high_po_0p69 l=25.4
-XR8 N7 VREFP VSS sky130_fd_pr__res_high_po_0p69 l=25.4
+XR1 LB N1 VSS sky130_fd_pr__res_high_po_0p69 l=12.7   $ 6.25 kohm units, 16 uA: with 400 fF on each tap, settled within the 71 ns before the first decision after release
+XR2 N1 N2 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+XR3 N2 TAPL VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+XR4 TAPL N4 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+XR5 N4 TAPH VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+XR6 TAPH N6 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+XR7 N6 N7 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+XR8 N7 VREFP VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 
 * Tap decoupling
-XCL TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF: kickback charge of a few fC moves the tap by a few mV
-XCH TAPH VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCL TAPL VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 400 fF, near the input side of each comparator, so the kickback of a decision reaches both inputs alike
+XCH TAPH VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * Comparators
 XCMPL VDD VSS VIN TAPL LATCH AL ALB frolt_strongarm

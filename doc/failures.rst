@@ -96,3 +96,41 @@ The same run showed the sub-ADC taps still settling 200 ns after release: the la
 in power-down, and each tap has 1 pF of decoupling behind about 25 kohm. At ss_hot the upper tap
 was 80 mV high at the first decision after wake-up. The redundancy of +-100 mV absorbs it, and
 it is listed in ``signoff/pending``.
+
+Top-plate switch that left its charge on the summing node
+---------------------------------------------------------
+
+The next stage's top-plate switch carries the ramp current of both of its plates, and its drop is
+an offset that follows the switch's resistance over corners. The standard-VT switch, 6 um of NMOS
+beside a 2 um PMOS, measured 462 ohm at tt, 1429 ohm at ss_cold, 1071 ohm at ss_hot and 294 ohm
+at ff_hot. A 16 um low-threshold NMOS brought the spread down to 130 ohm, but its channel charge
+and gate feedthrough at the fall of the top-plate phase moved the loading stage's top plate by
+-51 mV and VOUT by -30 mV (``signoff sim signoff/frolt.toml transfer --corner tt``). The loading
+stage then read code 01 for a residue 32 mV above 0.85 V, and the run failed its code check. A
+slower gate fall did not help, because the feedthrough after the channel has gone dominates. The
+switch is now 12 um of low-threshold NMOS with a half-size dummy on VX that the complementary phase
+turns on: 151, 266, 301 and 121 ohm at the four corners, and a step on VX of +0.1 mV to +2.4 mV at
+the fall of the phase (``signoff sim signoff/design_checks.toml top_plate_injection``).
+
+Sub-ADC taps still settling after release
+-----------------------------------------
+
+The ladder is opened in power-down, so both taps rise to VREFP. With 12.5 kohm units and 1 pF on
+each tap, the low tap at ss_hot settled with a time constant near 19 ns and was 13 mV high at the
+first decision after release, 71 ns later. An input 15 mV above 0.65 V then took D = -1, and its
+residue landed 0.4 V from its settled value. The units are now 6.25 kohm (16 uA) and the tap
+capacitors 400 fF, near the capacitance on each comparator's input side, so the kickback of a
+decision reaches both inputs alike. The low tap is within 0.3 mV of its final value at the first
+decision at ss_hot, and the wake-up bench, which now releases the stage three times with inputs
+just above each threshold and near the top, gives 96.45 ns for all three
+(``signoff sim signoff/frolt.toml wakeup --corner ss_hot``).
+
+Comparator offset against the code check
+----------------------------------------
+
+The loading stage's code check trusts its comparators to 20 mV. The input pair of 1 um2 gave
+7.5 mV of offset sigma over 30 mismatch samples (``signoff sim signoff/design_checks.toml
+comparator_offset``), so 3 sigma alone exceeded the margin. The pair is now 6/0.6 um (3.6 um2),
+with the kickback devices scaled with it: 3.9 mV sigma and a mean of +4.6 mV with the stage's source
+impedances on both inputs. The larger pair kicks harder, so the tap capacitors stay near the input
+side's capacitance rather than far below it.

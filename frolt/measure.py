@@ -16,6 +16,7 @@ RESIDUE_TOLERANCE = 60e-3
 CODE_MARGIN = 20e-3
 BELOW_RANGE = 0.1
 SETTLE_BAND = 0.8e-3
+INPUT_LEAD = 0.5e-9
 WAKE_RESIDUES = 6
 POWER_FRAMES = 8
 POWERDOWN_WINDOW = 200e-9
@@ -195,8 +196,12 @@ def logic_code(trace, high, low, when, level):
     return "".join("1" if trace.at(name, when) > level else "0" for name in (high, low))
 
 
-def residues_at_edges(trace, vdd, after=-np.inf):
-    """Conversion k: VRES = VCM + mean(V(b1) - V(vx), V(b2) - V(vx)) at its φ2e fall."""
+def residues_at_edges(trace, vdd, after=-np.inf, before=np.inf):
+    """Conversion k: VRES = VCM + mean(V(b1) - V(vx), V(b2) - V(vx)) at its φ2e fall.
+
+    VIN is read half a nanosecond before the φ1e fall, because the top-plate switch's own charge
+    reaches the input node through the plates at that edge.
+    """
     level = vdd / 2
     sample_times = trace.falls("phi1e", level)
     ramp_ends = trace.falls("ramp_en", level)
@@ -208,6 +213,7 @@ def residues_at_edges(trace, vdd, after=-np.inf):
     if len(sample_times) == 0:
         raise MeasureError(f"{trace.path.name}: phi1e never falls")
     residue_times = residue_times[(residue_times > sample_times[0]) & (residue_times > after)]
+    residue_times = residue_times[residue_times < before]
     if len(residue_times) == 0:
         raise MeasureError(f"{trace.path.name}: no conversion")
 
@@ -241,7 +247,7 @@ def residues_at_edges(trace, vdd, after=-np.inf):
             residue_time=float(residue_time),
             ramp_end=float(window[0]),
             strobe_time=float(strobe[0]),
-            vin=float(trace.at("vin", sample_time)),
+            vin=float(trace.at("vin", sample_time - INPUT_LEAD)),
             vres=float(vres),
             code=logic_code(trace, "d1", "d0", residue_time, level),
             load_code=logic_code(trace, "load_d1", "load_d0", strobe[0], level),
@@ -337,6 +343,19 @@ def release_time(trace, vdd):
     if len(falls) != 1:
         raise MeasureError(f"{trace.path.name}: pd falls {len(falls)} times, expected once")
     return float(falls[0])
+
+
+def release_windows(trace, vdd):
+    """(release, end) for every fall of pd, each ending at the next rise of pd or at the end of the data."""
+    falls = trace.falls("pd", vdd / 2)
+    rises = trace.rises("pd", vdd / 2)
+    if len(falls) == 0:
+        raise MeasureError(f"{trace.path.name}: pd never falls")
+    windows = []
+    for fall in falls:
+        later = rises[rises > fall]
+        windows.append((float(fall), float(later[0]) if len(later) else float(trace.time[-1])))
+    return windows
 
 
 def first_settled(values, band):

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from frolt import measure, noise as noise_estimate
+from frolt import measure, noise as noise_estimate, stress
 
 DATA_FILES = {
     "transfer": "stage.dat",
@@ -14,6 +14,7 @@ DATA_FILES = {
     "power": "power.dat",
     "powerdown": "powerdown.dat",
     "noise": "noise_params.dat",
+    "boot_stress": "boot.dat",
 }
 DEFAULT_WARMUP = {"transfer": 2, "offset": 2}
 
@@ -83,14 +84,18 @@ def offset(bench, path, vdd, warmup):
 
 def wakeup(bench, path, vdd, warmup):
     trace = stage_trace(bench, path, measure.STAGE_COLUMNS + ("pd",))
-    release = measure.release_time(trace, vdd)
 
-    # Take only frames after release, since power-down cuts the phases short
-    conversions = measure.residues_at_edges(trace, vdd, after=release)
-    measure.check_conversions(conversions, vdd)
-    measured = conversions[warmup:]
-    progress(bench, f"release at {release * 1e9:.3f} ns, {len(measured)} residues after it")
-    return [], {"wake_ns": measure.wake_time(measured, release, vdd) * 1e9}
+    # Judge each release on the frames before the next power-down, since power-down cuts a frame short
+    figures = {}
+    for number, (release, end) in enumerate(measure.release_windows(trace, vdd), start=1):
+        conversions = measure.residues_at_edges(trace, vdd, after=release, before=end)
+        measure.check_conversions(conversions, vdd)
+        measured = conversions[warmup:]
+        wake = measure.wake_time(measured, release, vdd)
+        progress(bench, f"release {number} at {release * 1e9:.3f} ns, VIN {measured[-1].vin:.4f} V, "
+                 f"{len(measured)} residues, settled {wake * 1e9:.3f} ns after release")
+        figures[f"wake_ns_{number}"] = wake * 1e9
+    return [], {"wake_ns": max(figures.values()), **figures}
 
 
 def power(bench, path, vdd, warmup):
@@ -128,6 +133,24 @@ def noise(bench, path, vdd, warmup):
     return [], figures
 
 
+# Nodes of the stage's sampling network in the stage testbench, port by port
+STAGE_NETWORK = "xdut.xsn"
+STAGE_NETWORK_CONNECTIONS = (
+    "vdd", "0", "vin", "xdut.vx", "xdut.b1", "xdut.b2", "vout", "vcm", "vrefp", "vrefn",
+    "phi1", "phi1e", "phi2", "xdut.selp", "xdut.selz", "xdut.seln",
+)
+NETWORK_NETLIST = Path(__file__).resolve().parents[1] / "cells" / "frolt_sampling_network.spice"
+
+
+def boot_stress(bench, path, vdd, warmup):
+    worst, junctions = stress.boot_stress(path, NETWORK_NETLIST, STAGE_NETWORK_CONNECTIONS, STAGE_NETWORK)
+    progress(bench, f"{len(worst)} bootstrap devices in {path}")
+    name = max(worst, key=worst.get)
+    figures = {"boot_stress_v": worst[name], "boot_junction_v": max(junctions.values())}
+    figures.update({f"stress_{device.lower()}_v": value for device, value in worst.items()})
+    return [f"# worst device {name}"], figures
+
+
 BENCHES = {
     "transfer": transfer,
     "offset": offset,
@@ -135,6 +158,7 @@ BENCHES = {
     "power": power,
     "powerdown": powerdown,
     "noise": noise,
+    "boot_stress": boot_stress,
 }
 
 

@@ -9,7 +9,11 @@ VDD vdd 0 {vdd}
 VREFP vrefp 0 1.15
 VREFN vrefn 0 0.35
 VCM vcm 0 0.75
-VCT vct 0 {vct_20msps}
+
+* threshold pin network, as in the stage testbench
+VCT vct_source 0 {vct_20msps}
+RCT vct_source vct 1k
+CCT vct 0 2p
 
 * logic levels of the charge-transfer phase, D = 0
 VHI hi 0 {vdd}

@@ -79,7 +79,7 @@ def test_wakeup(stage, inputs):
     result, figures = post("wakeup", timeline.path.parent)
     assert result.returncode == 0, result.stderr
     expected = (timeline.residue_times[2] - timeline.release) * 1e9
-    assert figures == {"wake_ns": pytest.approx(expected, abs=1e-5)}
+    assert figures == {"wake_ns": pytest.approx(expected, abs=1e-5), "wake_ns_1": pytest.approx(expected, abs=1e-5)}
     assert expected == pytest.approx(195.0, abs=0.1)
 
 
