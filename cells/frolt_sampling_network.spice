@@ -43,19 +43,19 @@ XPRZB SELZDOWN SELZL SELZSTACK VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 
 
 * Input boot, phi1
 * While phi1 is low the capacitor charges to VDD; while it is high it sits between VIN and the switch gates,
-* which rise to about VIN + 0.9 VDD. No oxide sees more than VDD in either phase: the switches, XBBI and
-* XBPGI from gate to channel, XBCI and XBTI from gate to the top plate that biases their well, XBKI from
-* gate to drain, and the rest between the rails.
+* which rise to about VIN + 0.9 VDD. The devices around the capacitor are thick-oxide, because at each edge
+* the boosted top plate or gate meets a grounded node for a few hundred picoseconds (up to 2.3 V at ff_hot
+* with a 1.15 V input); the switches and the bottom-plate switch see at most VDD.
 XCBI TOP_IN BOTTOM_IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   $ 150 fF: nine times the gate-side load, VGS near 0.9 VDD
-XBCI TOP_IN GATE_IN VDD TOP_IN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ standard Vt: holds the top plate above VDD
-XBTI GATE_IN PASS_IN TOP_IN TOP_IN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ gate rise under 0.2 ns
-XBKI GATE_IN VDD MID_IN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode: keeps XBDI below VDD
-XBDI MID_IN PHI1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ gate down in 0.1 ns, before the plate is released
+XBCI TOP_IN GATE_IN VDD TOP_IN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds the top plate above VDD
+XBTI GATE_IN PASS_IN TOP_IN TOP_IN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ gate rise under 0.2 ns
+XBKI GATE_IN VDD MID_IN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode: keeps XBDI off the boosted gate
+XBDI MID_IN PHI1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ discharges the gate before the plate is released
 XBBI BOTTOM_IN GATE_IN VIN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ lifts the bottom plate in 0.1 ns
-XBZI BOTTOM_IN PHI1DOWN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBPNI PASS_IN PHI1L BOTTOM_IN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ starts the turn-on
-XBPGI PASS_IN GATE_IN BOTTOM_IN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds PASS on the bottom plate above VDD - VT
-XBPI PASS_IN PHI1L VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBZI BOTTOM_IN PHI1DOWN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBPNI PASS_IN PHI1L BOTTOM_IN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ starts the turn-on
+XBPGI PASS_IN GATE_IN BOTTOM_IN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds PASS on the bottom plate above VDD - VT
+XBPI PASS_IN PHI1L VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 CBPI BOTTOM_IN VSS 2.3f   $ plate estimate
 CBTI TOP_IN VSS 1f        $ wire and well estimate
 CBGI GATE_IN VSS 2f       $ wire estimate
@@ -71,15 +71,15 @@ XSXD VX PHI1EB VX VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.7
 * Feedback boot, phi2
 * The same circuit as the input boot, lifted from VOUT, where the ramp drives it directly.
 XCBF TOP_FB BOTTOM_FB sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4   $ 86 fF: the same VGS as the input boot with its smaller load
-XBCF TOP_FB GATE_FB VDD TOP_FB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ standard Vt: holds the top plate above VDD
-XBTF GATE_FB PASS_FB TOP_FB TOP_FB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XBKF GATE_FB VDD MID_FB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode: keeps XBDF below VDD
-XBDF MID_FB PHI2B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBCF TOP_FB GATE_FB VDD TOP_FB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds the top plate above VDD
+XBTF GATE_FB PASS_FB TOP_FB TOP_FB sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBKF GATE_FB VDD MID_FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode: keeps XBDF below VDD
+XBDF MID_FB PHI2B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBBF BOTTOM_FB GATE_FB VOUT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XBZF BOTTOM_FB PHI2DOWN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBPNF PASS_FB PHI2L BOTTOM_FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ starts the turn-on
-XBPGF PASS_FB GATE_FB BOTTOM_FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds PASS on the bottom plate above VDD - VT
-XBPF PASS_FB PHI2L VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBZF BOTTOM_FB PHI2DOWN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBPNF PASS_FB PHI2L BOTTOM_FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ starts the turn-on
+XBPGF PASS_FB GATE_FB BOTTOM_FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds PASS on the bottom plate above VDD - VT
+XBPF PASS_FB PHI2L VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 CBPF BOTTOM_FB VSS 1.6f   $ plate estimate
 CBTF TOP_FB VSS 1f        $ wire and well estimate
 CBGF GATE_FB VSS 1f       $ wire estimate
@@ -91,15 +91,15 @@ XSF B2 GATE_FB VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 ad=0.49 as=0.49
 * The input boot circuit, lifted from VCM and switched by SELZ, which is high only within phi2, so the
 * capacitor recharges in every phi1.
 XCBZ TOP_CM BOTTOM_CM sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   $ the input boot again: its switch has the same gate area
-XBCZ TOP_CM GATE_CM VDD TOP_CM sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XBTZ GATE_CM PASS_CM TOP_CM TOP_CM sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XBKZ GATE_CM VDD MID_CM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBDZ MID_CM SELZB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBCZ TOP_CM GATE_CM VDD TOP_CM sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBTZ GATE_CM PASS_CM TOP_CM TOP_CM sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBKZ GATE_CM VDD MID_CM VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBDZ MID_CM SELZB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBBZ BOTTOM_CM GATE_CM VCM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XBZZ BOTTOM_CM SELZDOWN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBPNZ PASS_CM SELZL BOTTOM_CM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XBPGZ PASS_CM GATE_CM BOTTOM_CM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XBPZ PASS_CM SELZL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBZZ BOTTOM_CM SELZDOWN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBPNZ PASS_CM SELZL BOTTOM_CM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBPGZ PASS_CM GATE_CM BOTTOM_CM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBPZ PASS_CM SELZL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 CBPZ BOTTOM_CM VSS 2.3f   $ plate estimate
 CBTZ TOP_CM VSS 1f        $ wire and well estimate
 CBGZ GATE_CM VSS 2f       $ wire estimate

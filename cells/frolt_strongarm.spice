@@ -5,14 +5,10 @@
 XM0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Input pair
-XM1 SP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ lvt for headroom at 0.65 V; 1 um2 trades 7.5 mV offset sigma for a small kickback
+* No kickback cancellation devices: a MOS capacitor on the input moves from depletion to inversion
+* across the residue range and would add a capacitance on VOUT that follows the residue.
+XM1 SP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ lvt for headroom at 0.65 V; 3.6 um2 for 4.4 mV offset sigma, so 3 sigma fits the next stage's 20 mV code margin
 XM2 SN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* Kickback cancellation
-* The channels of these half-size devices empty as CLK rises while the input pair's channels fill,
-* so the two charges mostly cancel on the inputs, whose source impedances differ.
-XDP CLK INP CLK VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XDN CLK INN CLK VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Latch
 XM3 LP LN SP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

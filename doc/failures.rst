@@ -134,3 +134,34 @@ comparator_offset``), so 3 sigma alone exceeded the margin. The pair is now 6/0.
 with the kickback devices scaled with it: 3.9 mV sigma and a mean of +4.6 mV with the stage's source
 impedances on both inputs. The larger pair kicks harder, so the tap capacitors stay near the input
 side's capacitance rather than far below it.
+
+Kickback devices on the sub-ADC input
+-------------------------------------
+
+The comparators' kickback devices, NMOS capacitors from each input to the strobe, sit in depletion
+at the bottom of the residue range and in inversion above about 0.45 V. With the 3.6 um2 input pair
+they had to grow with it, and the next stage's sub-ADC then loaded VOUT with 35.5 fF at 0.35 V and
+46.0 fF at 1.15 V, five times the 2 fF that the gain budget allows. A MIM capacitor in their place
+kicked harder than the input pair it was meant to cancel. They are gone: the input capacitance is
+18.3 fF to 17.2 fF over the range (``signoff sim signoff/design_checks.toml sub_adc_input_cap``),
+and the offset over 30 mismatch samples with a 700 fF input side and the tap's 23 kohm and 400 fF
+is 4.4 mV sigma, from -12.8 mV to +5.2 mV (``comparator_offset --samples 30``).
+
+Bootstrap devices over-stressed at their edges
+----------------------------------------------
+
+The stress bench runs the stage at ff_hot with a 1.15 V input and prints, for each bootstrap
+device, the largest voltage between any two of drain, gate and source. Gate to bulk is left out,
+because once the channel is inverted the oxide sees the gate against the channel. With 1.8 V
+devices throughout, the worst was 2.30 V, on the turn-on device of the input boot, whose bottom
+plate undershot to -0.4 V while the top plate shared its charge with the switch gates; the
+keepers saw 2.10 V to 2.13 V (``signoff sim signoff/design_checks.toml boot_stress --corner
+ff_hot``). Three changes within the 1.8 V devices failed: a slower gate discharge with a stronger
+cascode (2.34 V, the undershoot grew), a later release of the bottom plate through a weak pull-down
+(2.50 V, the weakly driven release node was lifted through the switch's overlap capacitance), and a
+switch that holds the bottom plate on the signal at turn-on (2.60 V, the top plate rose with the
+bottom plate before the gate followed). Every device of the three boot circuits apart from the
+bottom-plate switch is now the kit's thick-oxide g5v0d10v5, rated for 5 V: the 1.8 V devices see
+at most 1.91 V and the thick-oxide ones 2.31 V. The boot still drives each switch gate to within
+1.51 V to 1.55 V above its source at ss_cold, and the capacitance that VOUT sees changes by 1.4 fF
+over the range at tt (``switch_resistance``).

@@ -143,12 +143,17 @@ NETWORK_NETLIST = Path(__file__).resolve().parents[1] / "cells" / "frolt_samplin
 
 
 def boot_stress(bench, path, vdd, warmup):
-    worst, junctions = stress.boot_stress(path, NETWORK_NETLIST, STAGE_NETWORK_CONNECTIONS, STAGE_NETWORK)
-    progress(bench, f"{len(worst)} bootstrap devices in {path}")
-    name = max(worst, key=worst.get)
-    figures = {"boot_stress_v": worst[name], "boot_junction_v": max(junctions.values())}
+    worst, junctions, thick = stress.boot_stress(path, NETWORK_NETLIST, STAGE_NETWORK_CONNECTIONS, STAGE_NETWORK)
+    progress(bench, f"{len(worst)} bootstrap devices in {path}, {len(thick)} of them thick-oxide")
+
+    # Judge the 1.8 V devices apart from the thick-oxide ones, whose rating is 5 V
+    thin = {device: value for device, value in worst.items() if device not in thick}
+    name = max(thin, key=thin.get)
+    figures = {"boot_stress_v": thin[name], "boot_junction_v": max(junctions.values())}
+    if thick:
+        figures["boot_stress_thick_v"] = max(worst[device] for device in thick)
     figures.update({f"stress_{device.lower()}_v": value for device, value in worst.items()})
-    return [f"# worst device {name}"], figures
+    return [f"# worst 1.8 V device {name}"], figures
 
 
 BENCHES = {

@@ -12,10 +12,11 @@ SUBCKT = "frolt_sampling_network"
 BOOT_PREFIXES = ("XB", "XCB")
 BOOT_SWITCHES = ("XS1", "XS2", "XSF", "XDZ")
 GROUND = ("vss", "0")
+THICK_OXIDE = "g5v0d10v5"
 
 
 def read_devices(path, subckt=SUBCKT):
-    """Name and terminals of every bootstrap device in a subcircuit; ports come first."""
+    """Name, terminals and model of every bootstrap device in a subcircuit; ports come first."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -33,10 +34,11 @@ def read_devices(path, subckt=SUBCKT):
             name = fields[0]
             if not (name.startswith(BOOT_PREFIXES) or name in BOOT_SWITCHES):
                 continue
-            terminals = [field.lower() for field in fields[1:] if "=" not in field][:-1]
+            nodes = [field.lower() for field in fields[1:] if "=" not in field]
+            terminals, model = nodes[:-1], nodes[-1] if nodes else ""
             if len(terminals) not in (2, 4):
                 raise MeasureError(f"{path}: line {number}, {name} has {len(terminals)} terminals")
-            devices.append((name, terminals))
+            devices.append((name, terminals, model))
     if ports is None:
         raise MeasureError(f"{path}: no subcircuit {subckt}")
     if not devices:
@@ -59,7 +61,7 @@ def largest_stress(trace, devices, column, bulk=False):
     gate against the channel, and while it is not, the gate sits within the rails.
     """
     stress = {}
-    for name, terminals in devices:
+    for name, terminals, _ in devices:
         if len(terminals) == 4:
             terminals = terminals if bulk else terminals[:3]
         elif bulk:
@@ -86,6 +88,7 @@ def boot_stress(path, netlist, connections, instance):
     """Worst voltage across any two terminals of each bootstrap device."""
     ports, devices = read_devices(netlist)
     column = node_columns(ports, connections, instance)
-    needed = sorted({column(node) for _, terminals in devices for node in terminals} - set(GROUND))
+    needed = sorted({column(node) for _, terminals, _ in devices for node in terminals} - set(GROUND))
     trace = Trace(path, needed)
-    return largest_stress(trace, devices, column), largest_stress(trace, devices, column, bulk=True)
+    thick = {name for name, _, model in devices if THICK_OXIDE in model}
+    return largest_stress(trace, devices, column), largest_stress(trace, devices, column, bulk=True), thick

@@ -8,7 +8,7 @@ RREF REFS INN 23k
 CREF INN 0 400f
 VRAMP INS 0 PWL(0 0.625 5n 0.625 1005n 0.675)
 RIN INS INP 200
-CIN INP 0 400f
+CIN INP 0 700f
 
 * strobe, 20 ns a decision
 VCLK CLKS 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)

@@ -35,7 +35,7 @@ def write_boot(path, peaks):
 def figures(path):
     ports, devices = stress.read_devices(NETLIST)
     column = stress.node_columns(ports, CONNECTIONS, "x")
-    needed = sorted({column(node) for _, terminals in devices for node in terminals} - set(stress.GROUND))
+    needed = sorted({column(node) for _, terminals, _ in devices for node in terminals} - set(stress.GROUND))
     trace = Trace(path, needed)
     return stress.largest_stress(trace, devices, column), stress.largest_stress(trace, devices, column, bulk=True)
 
@@ -44,9 +44,9 @@ def test_devices_from_the_netlist():
     ports, devices = stress.read_devices(NETLIST)
     assert ports == ["vdd", "vss", "vin", "b1", "phi1"]
     assert devices == [
-        ("XCBI", ["top_in", "bottom_in"]),
-        ("XBCI", ["top_in", "gate_in", "vdd", "top_in"]),
-        ("XS1", ["vin", "gate_in", "b1", "vss"]),
+        ("XCBI", ["top_in", "bottom_in"], "sky130_fd_pr__cap_mim_m3_1"),
+        ("XBCI", ["top_in", "gate_in", "vdd", "top_in"], "sky130_fd_pr__pfet_g5v0d10v5"),
+        ("XS1", ["vin", "gate_in", "b1", "vss"], "sky130_fd_pr__nfet_01v8_lvt"),
     ]
 
 
@@ -87,3 +87,10 @@ def test_garbled_device(tmp_path):
     netlist.write_text(".subckt frolt_sampling_network A\nXBCI TOP sky130_fd_pr__pfet_01v8 w=1\n.ends\n")
     with pytest.raises(MeasureError, match="terminals"):
         stress.read_devices(netlist)
+
+
+def test_thick_oxide_devices_apart(tmp_path):
+    path = write_boot(tmp_path / "boot.dat", [("x.top_in", 0.45)])
+    worst, _, thick = stress.boot_stress(path, NETLIST, CONNECTIONS, "x")
+    assert thick == {"XBCI"}
+    assert worst["XBCI"] == pytest.approx(2.25, abs=1e-6)
