@@ -135,17 +135,24 @@ with the kickback devices scaled with it: 3.9 mV sigma and a mean of +4.6 mV wit
 impedances on both inputs. The larger pair kicks harder, so the tap capacitors stay near the input
 side's capacitance rather than far below it.
 
-Kickback devices on the sub-ADC input
--------------------------------------
+Kickback against the next stage's code check
+--------------------------------------------
 
-The comparators' kickback devices, NMOS capacitors from each input to the strobe, sit in depletion
-at the bottom of the residue range and in inversion above about 0.45 V. With the 3.6 um2 input pair
-they had to grow with it, and the next stage's sub-ADC then loaded VOUT with 35.5 fF at 0.35 V and
-46.0 fF at 1.15 V, five times the 2 fF that the gain budget allows. A MIM capacitor in their place
-kicked harder than the input pair it was meant to cancel. They are gone: the input capacitance is
-18.3 fF to 17.2 fF over the range (``signoff sim signoff/design_checks.toml sub_adc_input_cap``),
-and the offset over 30 mismatch samples with a 700 fF input side and the tap's 23 kohm and 400 fF
-is 4.4 mV sigma, from -12.8 mV to +5.2 mV (``comparator_offset --samples 30``).
+The loading stage decides on VOUT half a tick after its top plate has opened, when VOUT keeps only
+about 230 fF, while each tap has 400 fF. The first cut's kickback devices, NMOS capacitors from each
+input to the strobe, sit in depletion at the bottom of the residue range and in inversion above
+about 0.45 V, so with the 3.6 um2 input pair they loaded VOUT with 35.5 fF at 0.35 V and 46.0 fF at
+1.15 V, five times the 2 fF that the gain budget allows (``signoff sim signoff/design_checks.toml
+sub_adc_input_cap``). Without them the strobe pulled VOUT down by 35 mV and the tap by 10 mV, and
+the loading stage read code 00 for a residue 20.4 mV above 0.65 V (``transfer`` at tt). Three other
+cures failed: a MIM capacitor from the strobe (far too much charge), a divider of MIM capacitors
+(the difference fell only to 16 mV), and switches that hold each input on its own gate during the
+decision (the tail's kick pulled both gates down by 0.21 V, below the point where the latch could
+regenerate). The kickback devices are now native 3.3 V NMOS, which stay inverted over the whole
+input range: the input capacitance changes by 0.5 fF to 1.0 fF over the range at the four corners,
+the difference between the kicks on VOUT and on the tap is -2.9 mV at 0.66 V, and the offset over
+30 mismatch samples with VOUT's capacitance on the input is 3.8 mV sigma, from -7.9 mV to +7.7 mV
+(``comparator_offset --samples 30``).
 
 Bootstrap devices over-stressed at their edges
 ----------------------------------------------

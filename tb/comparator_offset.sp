@@ -2,13 +2,14 @@ Sub-ADC comparator offset
 * supplies
 VDD VDD 0 {vdd}
 
-* inputs: the tap through its ladder resistance, the input ramped by 1 mV a strobe
+* inputs: the tap through its ladder resistance and capacitor, and the input ramped by 1 mV a
+* strobe into about the capacitance that the stage's VOUT keeps when the next stage decides
 VREF REFS 0 0.65
-RREF REFS INN 23k
+RREF REFS INN 12k
 CREF INN 0 400f
 VRAMP INS 0 PWL(0 0.625 5n 0.625 1005n 0.675)
-RIN INS INP 200
-CIN INP 0 700f
+RIN INS INP 20k
+CIN INP 0 230f
 
 * strobe, 20 ns a decision
 VCLK CLKS 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
