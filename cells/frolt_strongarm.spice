@@ -5,14 +5,12 @@
 XM0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Input pair
-* No kickback cancellation devices: a MOS capacitor on the input moves from depletion to inversion
-* across the residue range and would add a capacitance on VOUT that follows the residue.
-XM1 SP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ lvt for headroom at 0.65 V; 3.6 um2 for 4.4 mV offset sigma, so 3 sigma fits inside the next stage's 20 mV code margin
+XM1 SP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ lvt for headroom at 0.65 V; 3.6 um2 for 3.8 mV offset sigma, so 3 sigma fits inside the next stage's 20 mV code margin
 XM2 SN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Kickback cancellation
-* Native devices stay inverted over the whole input range while the strobe is low, so they load the
-* input with a nearly constant capacitance; as the strobe rises their channels empty against the
+* Native devices stay inverted over the whole input range while the strobe is low, so the input
+* capacitance hardly follows the residue. As the strobe rises their channels empty against the
 * charge that the input pair draws as its channels form.
 XKP CLK INP CLK VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ sized on the transfer bench: VOUT and the tap kicked alike near the thresholds
 XKN CLK INN CLK VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
