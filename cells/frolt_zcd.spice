@@ -2,42 +2,60 @@
 .subckt frolt_zcd VDD VSS INP INN OUT IBZ PD
 
 * power-down inverter
-XIPDP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIPDP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long enough to leak under 1 nA at ff_hot
 XIPDN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bias diode, fed from the ramp source
-XPB  IBZ IBZ VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32   $ 20 uA; standard VT throughout the bias: the LVT DIBL upset the tail-to-sink ratio
+XPB  IBZ IBZ VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ 20 uA in two 4/1 units
 XPUB IBZ pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* NMOS bias
-XPN  nbias IBZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one unit: 10 uA
-XNB  nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDN nbias PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPT  tail IBZ VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64   $ 14 units, 140 uA: most of the 200 uA goes where it buys gm1
 
 * first stage
-XPT  tail IBZ VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=73.28 ps=82.44   $ 16 units of XPB's 4/1: 160 uA
-XP1  o1a INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=36.64 ps=45.8   $ VX sits low, so PMOS inputs; L = 0.5: the LVT DIBL at 0.35 halved the gain
-XP2  o1b INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=36.64 ps=45.8
-XNLA o1a nbias VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=0.87 as=1.16 pd=6.96 ps=9.28   $ sinks 60 uA beside each diode, which keeps 20 uA, for a gain near 8
-XNLB o1b nbias VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=0.87 as=1.16 pd=6.96 ps=9.28
-XN1  o1a o1a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ weak diode loads: gain times load capacitance sets the noise
-XN2  o1b o1b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1  o1a INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.6 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22   $ LVT for headroom at ss_cold; 38 um2 for about 2.5 mV sigma across the pair; L = 0.6 keeps a1 above 8 at ff_hot
+XP2  o1b INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.6 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
-XCA  o1a VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ 18 fF: gain times load capacitance sets the noise
-XCB  o1b VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* Diode and cross-coupled loads share one length and one bias, so the gain
+* gm1 / (gd - gx + gds) follows their 10:9 width ratio over the corners.
+XNDA o1a o1a VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ small gate: the first-stage time constant sets most of the delay
+XNDB o1b o1b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNXA o1a o1b VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ 0.9 of the diode: a1 of 8.5 (ff_hot) to 12.8 (ss_cold) with no hysteresis
+XNXB o1b o1a VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
-* second stage
-XN3  o2b o1a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ copies XN1: 20 uA
-XN4  o2 o1b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP3  o2b o2b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP4  o2 o2b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUO o2 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ OUT low in power-down
+* output clamp
+* Off near balance. With the ramp far below VCT they hold the low output within
+* a threshold of the high one, so the second stage is not starved at the start.
+XCLA o1a o1a o1b VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum: adds under 1 fF to each output
+XCLB o1b o1b o1a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDA o1a PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDB o1b PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output inverter
-XOP  OUT o2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XON  OUT o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* second stage: the two load currents compared at o2
+XN3  ma o1a VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.2 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ short copies of the diodes, about 20 uA at balance; N3 and N4 match each other, not the diodes
+XP3  ma ma VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.2 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ short mirror for a fast pole at ma
+XP5  o2 ma VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XN4  o2 o1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XPUA ma pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPUO o2 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* replica comparison
+* XP8 copies the balanced branch at ma, so o3 switches where o2 passes ma, the
+* point at which the two load currents are equal, and not at a gate threshold.
+XP8  r8 ma VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.2 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ about 9 uA of replica current
+XN8  r8 r8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XP7  o3 o2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.2 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ same as XP8
+XN7  o3 r8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ same as XN8
+XPDR r8 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD3 o3 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ OUT low in power-down
+
+* output buffer
+XOP1 ob o3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ L = 0.18 cuts the off-state leakage at ff_hot to a few nA
+XON1 ob o3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOP2 OUT ob VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives the ramp source's stop gates
+XON2 OUT ob VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire estimates, removed once drawn
 CWI  INP VSS 3f
 CWT  INN VSS 3f
+CWA  o1a VSS 2f
+CWB  o1b VSS 2f
 .ends

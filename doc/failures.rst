@@ -96,3 +96,34 @@ The same run showed the sub-ADC taps still settling 200 ns after release: the la
 in power-down, and each tap has 1 pF of decoupling behind about 25 kohm. At ss_hot the upper tap
 was 80 mV high at the first decision after wake-up. The redundancy of +-100 mV absorbs it, and
 it is listed in ``signoff/pending``.
+
+Detector second stage starved by the saturated first stage
+----------------------------------------------------------
+
+The first redesign of the detector gave its first stage a diode load with a cross-coupled
+pair beside it, and fed the second stage from copies of the load currents through PMOS mirrors
+of L = 0.5 um. With the ramp starting at 0.2 V, the cross-coupled device on the idle side pulled
+that output to ground, so its copy in the second stage was off and the PMOS mirror diode floated
+up towards VDD. Recovering from there took the second stage about 0.9 ns after the first-stage
+outputs had crossed, and the delay was 1.53 ns at tt (``detector`` at tt). The copies and
+mirrors now have L = 0.15 um to 0.2 um, because they only need to match each other, and two
+minimum NMOS between the first-stage outputs hold the idle side within a threshold of the busy
+one. The second stage now takes about 0.3 ns, and the delay is 1.05 ns at tt.
+
+Detector gain low at ff_hot
+---------------------------
+
+With the LVT input pair at L = 0.5 um and the cross-coupled loads at 0.85 of the diode width,
+the first-stage gain was 9.6 at ss_cold but 6.1 at ff_hot (``detector`` at ff_hot), because the
+input pair's output conductance, which adds to the loads' difference conductance, grows at the
+fast, hot corner. The input pair now has L = 0.6 um and the cross-coupled loads 0.9 of the
+diode width, which gives 8.5 at ff_hot and 12.8 at ss_cold. A longer input pair (0.75 um) gave
+more gain but added about 0.3 ns of delay at ss_cold.
+
+Detector leakage in power-down
+------------------------------
+
+The detector drew 116 nA in power-down at ff_hot (``detector`` at ff_hot). The leakage came from
+minimum-length PMOS that are off with their gates at VDD: the power-down inverter, the output
+inverter and the replica pair, 13 nA to 45 nA each. These now have L = 0.18 um to 0.25 um,
+and the detector draws 2.9 nA at ff_hot with no change in delay.
