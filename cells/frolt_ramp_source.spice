@@ -2,86 +2,106 @@
 .subckt frolt_ramp_source VDD VSS IREF OUT RAMP_EN RST STOP IBZ PD
 
 * power-down inverter
-XIPDP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIPDN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIPDP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIPDN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* reference diode and its power-down switches
-XMD  bp bp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=27.48 ps=36.64   $ 6 units of 4/0.5 at 20 uA
-XSI  bp pdb IREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ opens the IREF pin in power-down; NMOS because bp sits near 0.5 V at ss_cold
-XPUB bp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* reference diode
+* The mirror gate is pulled to ground in power-down with the diode opened at its drain, so on release
+* the diode recharges the gate at full strength instead of the 20 uA that IREF leaves for it.
+XMD  nd bp VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74   $ 4 units of 8/1 at 20 uA, 0.6 uA/um for a low saturation voltage
+XSDG nd pdb bp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ closes the diode; carries no current once settled
+XSI  nd pdb IREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ opens the IREF pin in power-down
+XPDB bp PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCBP bp VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF: puts the mirror pole near 20 MHz, below the 1/Td that sets the ramp noise; the wake-up allows no more
 
-* main ramp device
-XMO  nm bp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=91.6 ps=100.76   $ 20 units: 3.3 x XMD for 65 uA, 95 mV/ns into 690 fF; standard VT: the LVT device's DIBL gave ro of 20 kohm; short L keeps bp under 0.4 pF for wake-up
+* main device
+XMO  nm bp VDD VDD sky130_fd_pr__pfet_01v8 w=104 l=1 nf=13 ad=16.24 as=16.24 pd=116.06 ps=116.06   $ 13 units: 62 uA reaches 1.25 V in 12.4 ns into 615 fF; L = 1 for its output resistance at 0.2 V
 
 * steering pair at the main drain
 * The current is steered to OUT from the reset tick on, while the reset switch still holds OUT,
 * so that the kick of the switch-over on the cascode gate has settled before the first crossing.
-XSO  nco steerb nm VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ about 40 mV drop at 60 uA
-XSD  ncd steer nm VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ same as XSO, so nm does not move on a switch-over
+XSO  nco steerb nm VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ about 16 mV at 62 uA
+XSD  ncd steer nm VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ same as XSO, so nm does not move on a switch-over
 
 * cascodes, output and dump
-XCO  OUT gco nco VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48   $ only drain on OUT; its gate stays on vbc for the whole ramp, so Co stays flat
-XCD  VSS vbc ncd VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XCO  OUT gco nco VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9   $ only drain on OUT; 1 uA/um for a low saturation voltage
+XCD  ndd vbc ncd VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XSDN ndd pdb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ opens the dump in power-down: XSD alone leaked 0.5 uA at ff_hot with the main device on
 
 * output cascode gate
-* Once stopped, the output cascode's gate is tied to its source. Left on vbc, the floating
-* source kept feeding OUT in subthreshold by an amount that depended on the stop time; parked
-* on vbc instead, the source let OUT leak back through the cascode at the top of the range.
-XGON gco steer vbc VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ vbc sits near 0.25 V, so NMOS
-XGOF gco steer nco VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ LVT: nco sits near 1.4 V, one standard VT above ground at ss_cold
+* Once stopped, the output cascode's gate is tied to its source through a transmission gate. Left on
+* vbc, the floating source kept feeding OUT in subthreshold by an amount that depended on the stop
+* time. A weak tie let the source discharge into OUT while the gate caught up, less so near the top.
+XGON gco steer vbc VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ vbc sits below 0.6 V, so NMOS
+XGOF gco steer nco VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ LVT: nco sits near 1.4 V, one standard VT above ground at ss_cold
+XGOFN gco tien nco VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ takes over as the tied node falls below 1 V
+XTIP tien steer VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTIN tien steer VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bias branch and NMOS mirror
-XMB  nb bp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=27.48 ps=36.64   $ 20 uA copy of IREF: charges the NMOS mirror gates within a few ns of wake-up
-XNB  nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=0.87 as=1.16 pd=6.58 ps=9.28   $ 20 uA; L = 1 keeps the mirror gates near 120 fF
-XNZ  IBZ nb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=0.87 as=1.16 pd=6.58 ps=9.28   $ copies XNB: 20 uA to the detector's bias diode
-XNC  vbc nb VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.45 as=1.74 pd=10.45 ps=12.54   $ 33 uA: the cascode gate recovers within 0.5 ns from the kick of each start and stop
+* NMOS mirror
+XMB  nbp bp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ half a unit: 2.9 uA
+XSB  nb PD nbp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ opens the branch in power-down, since XMB is then fully on
+XNB  nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one 1/1 unit; eleven units on nb keep it near 100 fF for wake-up
+XNZ  IBZ nb VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=7 ad=1.16 as=1.16 pd=10.32 ps=10.32   $ 7 units: 20 uA to the detector's bias diode
+XNC  vbc nb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ 3 units: 8.7 uA through the cascode bias
 XPDN nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * cascode bias
-XSBC vbcs PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cuts the diode in power-down
-XBC  vbc vbc vbcs VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ keeps about 0.3 V across XMO
-XPDC vbc PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ vbc to ground in power-down: the diode recharges the decoupling in a few ns on wake
+* XBA runs in triode with its gate on vbc, so the drop across it follows the overdrive of XBB, and
+* with it the saturation voltage of the main device over process and temperature. VDD - nco comes to
+* about 0.24 V at ss_cold and 0.28 V at ss_hot.
+XSBC vbh PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cuts the bias in power-down
+XBA  vbs vbc vbh VDD sky130_fd_pr__pfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ sets VDD - nco
+XBB  vbc vbc vbs VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   $ same current density and L as XCO
+XPDC vbc PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ vbc to ground in power-down: the bias recharges it at full strength on release
+XCDEC vbc VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 200 fF: holds vbc against the charge of each start and stop
+XCC  vbc tien sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95   $ 19 fF: takes out of vbc the 35 fC that the output cascode's gate brings at each start
 
 * run logic
 * The stop latch is cleared while RAMP_EN is low and set by STOP while it is high, so a
 * detector that never reports below threshold keeps the ramp off and VOUT at reset.
-XIEP enb RAMP_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIEN enb RAMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XL1P1 l1 enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL1P2 held l2 l1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL1N1 held enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XL1N2 held l2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XL2P1 l3 STOP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL2P2 l2 held l3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL2N1 l2 STOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XL2N2 l2 held VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Gates off the stop edge use L = 0.25, which cuts their leakage at ff_hot by two thirds.
+XIEP enb RAMP_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIEN enb RAMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XL1P1 l1 enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL1P2 held l2 l1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL1N1 held enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XL1N2 held l2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XL2P1 l3 STOP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2P2 l2 held l3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2N1 l2 STOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XL2N2 l2 held VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * run = RAMP_EN and not STOP and not held
-XRP1 r1 STOP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ STOP at the top of the stack: it switches last and fastest
-XRP2 r2 enb r1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRP3 run held r2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRN1 run STOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRN2 run enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRN3 run held VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRP1 r1 STOP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ STOP at the top of the stack: it switches last and fastest
+XRP2 r2 enb r1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRP3 run held r2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRN1 run STOP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ the stop edge
+XRN2 run enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN3 run held VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reset delayed past the rise of run
 * RST falls on the edge where RAMP_EN rises; four inverters keep steer high until run is up.
-XD1P rd1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD1N rd1 RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD2P rd2 rd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD2N rd2 rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD3P rd3 rd2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD3N rd3 rd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD4P rstd rd3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD4N rstd rd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD1P rd1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD1N rd1 RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD2P rd2 rd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2N rd2 rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD3P rd3 rd2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD3N rd3 rd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD4P rstd rd3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD4N rstd rd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* steer = run or delayed RST
-XSP1 s1 run VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XSP2 steerb rstd s1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XSN1 steerb run VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ run falling is the stop: fast side
+* steerb = not (run or delayed RST)
+XSP1 s1 run VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ run falling is the stop: fast side
+XSP2 steerb rstd s1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSN1 steerb run VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN2 steerb rstd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIRP steer steerb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIRN steer steerb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* steer = not steerb, held high in power-down so that the dump is open as well
+XIRP1 steer steerb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIRP2 steer pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIRN1 steer steerb sx VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIRN2 sx pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates, removed once drawn
 CWO  OUT VSS 4f

@@ -96,3 +96,61 @@ The same run showed the sub-ADC taps still settling 200 ns after release: the la
 in power-down, and each tap has 1 pF of decoupling behind about 25 kohm. At ss_hot the upper tap
 was 80 mV high at the first decision after wake-up. The redundancy of +-100 mV absorbs it, and
 it is listed in ``signoff/pending``.
+
+Ramp source out of headroom at 1.7 V
+------------------------------------
+
+The first ramp source ran its cascode bias diode at a high current density and its output
+cascode at about 0.28 V of overdrive, so the stack needed about 0.65 V where 0.5 V is left at
+1.7 V with VOUT at 1.2 V. Its output resistance from 0.75 V to 1.2 V was 1.3 Mohm at ss_hot, and
+the stage's gain error there was -0.715 %. The main device is now 104/1 at 0.6 uA/um, the output
+cascode 64/0.5 at 1 uA/um, and the cascode gate comes from a diode of the cascode's density
+stacked on a triode device whose gate is on the same node, so that VDD - nco follows the
+overdrive over process and temperature. The smallest output resistance over 0.3 V to 1.2 V is
+now 9.4 Mohm at tt, 7.0 Mohm at ss_cold, 5.9 Mohm at ss_hot and 10.6 Mohm at ff_hot
+(``signoff sim signoff/frolt_ramp_source.toml ramp_source`` at each corner), and the stage's gain
+error at ss_hot is -0.055 % (``signoff sim signoff/frolt.toml transfer --corner ss_hot``).
+
+The wider cascode costs output capacitance that changes with VOUT. From 0.35 V to 1.15 V it grows
+by 6.3 fF at tt and 12.1 fF at ss_hot (the same ``ramp_source`` runs), mostly the intrinsic drain
+charge of the cascode as its drain-source voltage shrinks, against the plan's 2 fF. A shorter
+cascode halves it but loses the output resistance at ss_hot.
+
+Cascode gate kicked at every start
+----------------------------------
+
+With the cascode bias cut to a few microamps for power, the charge that the output cascode's gate
+brings back from its tie at each start lifted vbc by tens of millivolts, and vbc was still
+relaxing during the ramp. The node's charge then flowed into VOUT by an amount that grew with the
+stop time, and in the steady state vbc sat higher than after a wake-up, so the first conversion
+differed from the later ones. A 19 fF capacitor from the inverted steer signal to vbc now takes
+out about the same charge on the same edge, and the bias carries 8.7 uA.
+
+Weak tie on the stopped cascode
+-------------------------------
+
+The single LVT PMOS that ties the stopped cascode's gate to its source is weak once the tied
+node falls below 1 V. While the gate caught up, the source went on discharging into VOUT, and
+less so near the top of the range, where the drain-source voltage was small, so the charge after
+the stop fell with the output level. The tie is now a transmission gate.
+
+Ramp source leaking in power-down
+---------------------------------
+
+The mirror gate is pulled to ground in power-down so that the diode recharges it at full strength
+on release, which leaves the main device on. With only the off dump switch between it and ground,
+and minimum-length logic, the block drew 507 nA at ff_hot in power-down
+(``signoff sim signoff/frolt_ramp_source.toml ramp_source --corner ff_hot``). An NMOS switch now
+opens the dump in power-down, and the gates off the stop edge use L = 0.25. The block draws
+148 nA at ff_hot, and the stage 1.06 uA
+(``signoff sim signoff/frolt.toml powerdown --corner ff_hot``).
+
+Mirror noise in the ramp
+------------------------
+
+The ramp source's noise over the detector delay was 176 uV at the input, mostly the diode's and
+the IREF sink's noise multiplied by the mirror ratio of about 3. A 1 pF capacitor on the mirror
+gate puts its pole near 20 MHz, and the term is now 117 uV
+(``signoff sim signoff/frolt.toml noise --corner tt``, at 85 C with the detector delay of 1.24 ns).
+The main device's own noise sets most of what remains, and a larger capacitor would slow the
+mirror past the 75 ns that the wake-up allows.
