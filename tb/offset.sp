@@ -18,7 +18,7 @@ RIN vin_source vin 200
 .control
 set num_threads=1
 save vin phi1e phi2e d1 d0 ramp_en xdut.xramp.run load_b1 load_b2 load_vx latch2 load_d1 load_d0
-tran 20p 360n
+tran 50p 360n
 let run = v(xdut.xramp.run)
 set wr_singlescale
 set wr_vecnames

@@ -22,7 +22,7 @@ RIN vin_source vin 200
 .control
 set num_threads=1
 save vdd vrefp vrefn vcm vct phi1e i(VDD) i(VREFP) i(VREFN) i(VCM) i(VCT)
-tran 20p 560n
+tran 50p 560n
 let p = -(v(vdd)*i(VDD) + v(vrefp)*i(VREFP) + v(vrefn)*i(VREFN) + v(vcm)*i(VCM) + v(vct)*i(VCT))
 set wr_singlescale
 set wr_vecnames
