@@ -261,3 +261,15 @@ gate puts its pole near 20 MHz, and the term is now 117 uV
 (``signoff sim signoff/frolt.toml noise --corner tt``, at 85 C with the detector delay of 1.24 ns).
 The main device's own noise sets most of what remains, and a larger capacitor would slow the
 mirror past the 75 ns that the wake-up allows.
+
+Upper comparator near its threshold at ff_hot
+---------------------------------------------
+
+The wake-up bench first used 0.865 V for the input above the upper threshold. At ff_hot every
+conversion of that input, not only the first after release, took D = 0
+(``signoff sim signoff/frolt.toml wakeup --corner ff_hot``). The strobe kicks the input node, which
+both comparators load while its 200 ohm source recovers, by +38 mV and then -8 mV during the
+decision, so the upper comparator decided against an input only 15 mV above its tap. The sub-ADC's
+redundancy of +-100 mV absorbs such an error, and the transfer bench keeps its inputs 40 mV from the
+thresholds for that reason. The wake-up bench now uses 0.895 V above the upper threshold, the input
+of the first cut's failing wake-up, and gives 96.4 ns at ff_hot.

@@ -8,8 +8,9 @@ Frolt wake-up from power-down
 VPD pd 0 PWL(0 {vdd} 100n {vdd} 100.1n 0 460n 0 460.1n {vdd}
 + 610n {vdd} 610.1n 0 970n 0 970.1n {vdd} 1120n {vdd} 1120.1n 0)
 
-* inputs just above each sub-ADC threshold, then near the top, changed in power-down
-VIN vin_source 0 PWL(0 0.665 500n 0.665 501n 0.865 1010n 0.865 1011n 1.10)
+* inputs just above each sub-ADC threshold, as in the wake-up failures of the first cut, then near the
+* top, each changed in power-down
+VIN vin_source 0 PWL(0 0.665 500n 0.665 501n 0.895 1010n 0.895 1011n 1.10)
 RIN vin_source vin 200
 
 .control
