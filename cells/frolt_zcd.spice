@@ -18,44 +18,45 @@ XP2  o1b INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.6 nf=16 ad=9.28 as=10
 * gm1 / (gd - gx + gds) follows their 10:9 width ratio over the corners.
 XNDA o1a o1a VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ small gate: the first-stage time constant sets most of the delay
 XNDB o1b o1b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNXA o1a o1b VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ 0.9 of the diode: a1 of 8.5 (ff_hot) to 12.8 (ss_cold) with no hysteresis
+XNXA o1a o1b VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ 0.9 of the diode: a1 of 8 (ff_hot) to 12.5 (ss_cold) with no hysteresis
 XNXB o1b o1a VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * output clamp
-* Off near balance. With the ramp far below VCT they hold the low output within
-* a threshold of the high one, so the second stage is not starved at the start.
-XCLA o1a o1a o1b VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum: adds under 1 fF to each output
-XCLB o1b o1b o1a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* With the ramp far from VCT the idle output of a cross-coupled load falls to
+* ground, and climbing back took most of the delay. XCL joins the outputs once
+* the lower one drops about 0.1 V below its balance level; XR1 copies the diode
+* load at a lower current density and XR2 adds the clamp's own threshold, so
+* XCL stays off near balance at every corner.
+XPR  vg IBZ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half a bias unit: 5 uA
+XR2  vg vg vr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same size as XCL, so its threshold and body effect track, and wide enough that mismatch moves a1 by under 1
+XR1  vr vr VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ diode length; 1 um leaves a1 at 8 at ff_hot
+XPDG vg PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCL  o1a vg o1b VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ holds the outputs within about 0.35 V of each other
 XPDA o1a PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDB o1b PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage: the two load currents compared at o2
-XN3  ma o1a VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.2 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ short copies of the diodes, about 20 uA at balance; N3 and N4 match each other, not the diodes
-XP3  ma ma VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.2 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ short mirror for a fast pole at ma
-XP5  o2 ma VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.2 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XN4  o2 o1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XN3  ma o1a VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.2 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ short copies of the diodes, about 40 uA at balance, sized for the drawn wiring; N3 and N4 match each other, not the diodes
+XP3  ma ma VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.2 ad=0.928 as=0.928 pd=6.98 ps=6.98   $ short mirror for a fast pole at ma
+XP5  o2 ma VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XN4  o2 o1b VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XPUA ma pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPUO o2 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * replica comparison
 * XP8 copies the balanced branch at ma, so o3 switches where o2 passes ma, the
 * point at which the two load currents are equal, and not at a gate threshold.
-XP8  r8 ma VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.2 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ about 9 uA of replica current
-XN8  r8 r8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XP7  o3 o2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.2 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ same as XP8
-XN7  o3 r8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ same as XN8
+XP8  r8 ma VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.2 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ about 25 uA of replica current charges o3's wiring in time
+XN8  r8 r8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XP7  o3 o2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.2 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ same as XP8
+XN7  o3 r8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ same as XN8
 XPDR r8 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD3 o3 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ OUT low in power-down
 
 * output buffer
-XOP1 ob o3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ L = 0.18 cuts the off-state leakage at ff_hot to a few nA
-XON1 ob o3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOP2 OUT ob VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives the ramp source's stop gates
-XON2 OUT ob VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XOP1 ob o3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ weak against XON1, so ob falls once o3 is a third of the way up; L = 0.18 keeps the leakage at ff_hot to a few nA
+XON1 ob o3 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XOP2 OUT ob VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ strong rise into the ramp source's stop gates
+XON2 OUT ob VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimates, removed once drawn
-CWI  INP VSS 3f
-CWT  INN VSS 3f
-CWA  o1a VSS 2f
-CWB  o1b VSS 2f
 .ends

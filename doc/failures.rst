@@ -127,3 +127,26 @@ The detector drew 116 nA in power-down at ff_hot (``detector`` at ff_hot). The l
 minimum-length PMOS that are off with their gates at VDD: the power-down inverter, the output
 inverter and the replica pair, 13 nA to 45 nA each. These now have L = 0.18 um to 0.25 um,
 and the detector draws 2.9 nA at ff_hot with no change in delay.
+
+Detector first stage saturating on the ramp
+-------------------------------------------
+
+With the cross-coupled loads at 0.9 of the diode width, the first stage is linear only while
+the two load currents are within about 10 % of each other, a few millivolts at the input. On a
+ramp from 0.2 V the idle output sat about 0.9 V below the busy one and had to climb back at the
+crossing, which took about 0.9 ns at tt once the drawn wiring was added (``detector`` at tt on
+the extracted block). A replica-biased NMOS between the two outputs now turns on once the lower
+one drops about 0.1 V below its balance level, so the outputs stay within about 0.35 V of each
+other. Its bias replica uses a device of the clamp's own size, because a 0.5 um replica let
+mismatch move a1 from 7.2 to 12.4 across 16 samples.
+
+Detector slowed by its own wiring
+---------------------------------
+
+The schematic detector reached OUT 1.05 ns after the crossing at tt, but the first drawn block
+took 2.25 ns (``detector`` at tt on the extracted block). Extraction put 33 fF on each
+first-stage output and 15 fF to 23 fF on each second-stage node, against 2 fF estimated, and the
+second-stage devices of 0.6 um to 1.6 um could not drive it. The tracks now run only as far as
+the nearest metal3 trunk, signal trunks sit 1.4 um apart, and the second stage, replica and
+output inverters were widened about threefold. The extracted delay came to 1.35 ns at tt and
+1.26 ns to 1.57 ns over the corners, which still misses the 1.4 ns limit at ss_cold and ss_hot.
