@@ -60,7 +60,7 @@ set num_threads=1
 
 * trip point of the detector
 dc VXB 0.5 0.9 0.0005
-meas dc trip when v(xzcd.o2)=v(half)
+meas dc trip when v(stop)=v(half)
 let gain1 = deriv(v(xzcd.o1b) - v(xzcd.o1a))
 meas dc a1 find gain1 at=$&trip
 set trip_v = $&trip
