@@ -8,14 +8,14 @@ XIPDN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1
 * reference diode
 * The mirror gate is pulled to ground in power-down with the diode opened at its drain, so on release
 * the diode recharges the gate at full strength instead of the 20 uA that IREF leaves for it.
-XMD  nd bp VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74   $ 4 units of 8/1 at 20 uA, 0.6 uA/um for a low saturation voltage
+XMD  nd bp VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ 8 fingers of 4/1 at 20 uA, 0.6 uA/um for a low saturation voltage
 XSDG nd pdb bp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ closes the diode; carries no current once settled
 XSI  nd pdb IREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ opens the IREF pin in power-down
 XPDB bp PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCBP bp VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF: puts the mirror pole near 20 MHz, below the 1/Td that sets the ramp noise; the wake-up allows no more
 
 * main device
-XMO  nm bp VDD VDD sky130_fd_pr__pfet_01v8 w=104 l=1 nf=13 ad=16.24 as=16.24 pd=116.06 ps=116.06   $ 13 units: 62 uA reaches 1.25 V in 12.4 ns into 615 fF; L = 1 for its output resistance at 0.2 V
+XMO  nm bp VDD VDD sky130_fd_pr__pfet_01v8 w=104 l=1 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12   $ 26 fingers: 61 uA reaches 1.25 V in 12.6 ns into 615 fF; L = 1 for its output resistance at 0.2 V
 
 * steering pair at the main drain
 * The current is steered to OUT from the reset tick on, while the reset switch still holds OUT,
@@ -39,23 +39,23 @@ XTIP tien steer VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.
 XTIN tien steer VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS mirror
-XMB  nbp bp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ half a unit: 2.9 uA
+XMB  nbp bp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one finger of the diode: 2.5 uA
 XSB  nb PD nbp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ opens the branch in power-down, since XMB is then fully on
-XNB  nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one 1/1 unit; eleven units on nb keep it near 100 fF for wake-up
-XNZ  IBZ nb VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=7 ad=1.16 as=1.16 pd=10.32 ps=10.32   $ 7 units: 20 uA to the detector's bias diode
-XNC  vbc nb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ 3 units: 8.7 uA through the cascode bias
+XNB  nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one 1/1 unit; thirteen units on nb keep it near 100 fF for wake-up
+XNZ  IBZ nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9   $ 8 units: 20 uA to the detector's bias diode
+XNC  vbc nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74   $ 4 units: 10 uA through the cascode bias
 XPDN nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * cascode bias
 * XBA runs in triode with its gate on vbc, so the drop across it follows the overdrive of XBB, and
 * with it the saturation voltage of the main device over process and temperature. VDD - nco comes to
-* about 0.24 V at ss_cold and 0.28 V at ss_hot.
+* about 0.24 V at ss_cold and 0.29 V at ss_hot.
 XSBC vbh PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cuts the bias in power-down
-XBA  vbs vbc vbh VDD sky130_fd_pr__pfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ sets VDD - nco
+XBA  vbs vbc vbh VDD sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78   $ sets VDD - nco
 XBB  vbc vbc vbs VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   $ same current density and L as XCO
 XPDC vbc PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ vbc to ground in power-down: the bias recharges it at full strength on release
 XCDEC vbc VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 200 fF: holds vbc against the charge of each start and stop
-XCC  vbc tien sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95   $ 19 fF: takes out of vbc the 35 fC that the output cascode's gate brings at each start
+XCC  vbc tien sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2   $ 22 fF with its wiring: takes out of vbc the charge that the output cascode's gate brings at each start
 
 * run logic
 * The stop latch is cleared while RAMP_EN is low and set by STOP while it is high, so a
@@ -81,31 +81,41 @@ XRN2 run enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1
 XRN3 run held VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reset delayed past the rise of run
-* RST falls on the edge where RAMP_EN rises; four inverters keep steer high until run is up.
+* RST falls on the edge where RAMP_EN rises; the delayed copy keeps hold high until run is up.
 XD1P rd1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD1N rd1 RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD2P rd2 rd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2N rd2 rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD3P rd3 rd2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD3N rd3 rd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD4P rstd rd3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD4N rstd rd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* steerb = not (run or delayed RST)
-XSP1 s1 run VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ run falling is the stop: fast side
-XSP2 steerb rstd s1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* rstd = delayed RST, cut by STOP
+* With STOP still high when RAMP_EN rises, the delayed reset must not keep steering into OUT once
+* the reset switch has opened, or a conversion below range leaves reset by the current times the delay.
+XD4P1 d4 STOP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD4P2 rstd rd3 d4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD4N1 rstd rd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD4N2 rstd STOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* hold = RST or delayed RST
+* RST steers the current to OUT at once, and its delayed copy holds it there until run is up.
+XHP1 h1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHP2 holdb rstd h1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHN1 holdb RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHN2 holdb rstd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHIP hold holdb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ the start must be steered well inside the 2.5 ns reset tick
+XHIN hold holdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* steerb = not (run or hold)
+XSP2 s1 hold VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSP1 steerb run s1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ run next to the output: s1 stays precharged during the ramp, so the stop edge is fast
 XSN1 steerb run VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN2 steerb rstd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSN2 steerb hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * steer = not steerb, held high in power-down so that the dump is open as well
-XIRP1 steer steerb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIRP1 steer steerb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIRP2 steer pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIRN1 steer steerb sx VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIRN2 sx pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIRN1 steer steerb sx VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ steer runs to both cascode gate switches and the dump: its fall closes the tie after the stop
+XIRN2 sx pdb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* wire estimates, removed once drawn
-CWO  OUT VSS 4f
-CWM  nm VSS 3f
-CWG  gco VSS 2f
-CWB  bp VSS 5f
 .ends
