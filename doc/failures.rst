@@ -106,14 +106,14 @@ cascode at about 0.28 V of overdrive, so the stack needed about 0.65 V where 0.5
 the stage's gain error there was -0.715 %. The main device is now 104/1 at 0.6 uA/um, the output
 cascode 64/0.5 at 1 uA/um, and the cascode gate comes from a diode of the cascode's density
 stacked on a triode device whose gate is on the same node, so that VDD - nco follows the
-overdrive over process and temperature. The smallest output resistance over 0.3 V to 1.2 V is
-now 9.4 Mohm at tt, 7.0 Mohm at ss_cold, 5.9 Mohm at ss_hot and 10.6 Mohm at ff_hot
-(``signoff sim signoff/frolt_ramp_source.toml ramp_source`` at each corner), and the stage's gain
-error at ss_hot is -0.055 % (``signoff sim signoff/frolt.toml transfer --corner ss_hot``).
+overdrive over process and temperature. On the extraction the smallest output resistance over
+0.3 V to 1.2 V is now 8.5 Mohm at tt, 6.2 Mohm at ss_cold, 5.3 Mohm at ss_hot and 10.4 Mohm at
+ff_hot (``signoff run signoff/frolt_ramp_source.toml``), and the stage's gain error at ss_hot is
+-0.062 % (``signoff sim signoff/frolt.toml transfer --corner ss_hot``).
 
 The wider cascode costs output capacitance that changes with VOUT. From 0.35 V to 1.15 V it grows
-by 6.3 fF at tt and 12.1 fF at ss_hot (the same ``ramp_source`` runs), mostly the intrinsic drain
-charge of the cascode as its drain-source voltage shrinks, against the plan's 2 fF. A shorter
+by 6.9 fF at tt and 13.4 fF at ss_hot (the same run), mostly the intrinsic drain charge of the
+cascode as its drain-source voltage shrinks, against the plan's 2 fF. A shorter
 cascode halves it but loses the output resistance at ss_hot.
 
 Cascode gate kicked at every start
@@ -141,8 +141,8 @@ The mirror gate is pulled to ground in power-down so that the diode recharges it
 on release, which leaves the main device on. With only the off dump switch between it and ground,
 and minimum-length logic, the block drew 507 nA at ff_hot in power-down
 (``signoff sim signoff/frolt_ramp_source.toml ramp_source --corner ff_hot``). An NMOS switch now
-opens the dump in power-down, and the gates off the stop edge use L = 0.25. The block draws
-148 nA at ff_hot, and the stage 1.06 uA
+opens the dump in power-down, and the gates off the stop edge use L = 0.25. The drawn block draws
+274 nA at ff_hot (``signoff run signoff/frolt_ramp_source.toml``), and the stage 1.18 uA
 (``signoff sim signoff/frolt.toml powerdown --corner ff_hot``).
 
 Mirror noise in the ramp
@@ -150,7 +150,41 @@ Mirror noise in the ramp
 
 The ramp source's noise over the detector delay was 176 uV at the input, mostly the diode's and
 the IREF sink's noise multiplied by the mirror ratio of about 3. A 1 pF capacitor on the mirror
-gate puts its pole near 20 MHz, and the term is now 117 uV
-(``signoff sim signoff/frolt.toml noise --corner tt``, at 85 C with the detector delay of 1.24 ns).
-The main device's own noise sets most of what remains, and a larger capacitor would slow the
-mirror past the 75 ns that the wake-up allows.
+gate puts its pole near 20 MHz, and the term is now 118 uV on the schematic
+(``signoff sim signoff/frolt.toml noise --corner tt --schematic``, at 85 C with a delay of
+1.23 ns). The main device's own noise sets most of what remains, and a larger capacitor would slow
+the mirror past the 75 ns that the wake-up allows. On the extraction the bench's delay, which runs
+to the fall of steer, grows to 1.64 ns with the wiring of the steering nets, and the term to 138 uV.
+
+Delayed reset too slow once drawn
+---------------------------------
+
+The current was steered to VOUT by a copy of RST delayed through four inverters, which also held
+it there until run was up. With the wiring of the drawn block the chain took about 2 ns, so the
+switch-over and its kick on the cascode gate fell at the start of the ramp, and the lowest residue
+of the block testbench at tt came out 52 mV below the schematic's
+(``signoff sim signoff/frolt_ramp_source.toml ramp_source --corner tt`` on both). RST now steers
+the current at once through an OR with the delayed copy. That copy kept steering into VOUT after
+the reset switch had opened whenever STOP was still high, and the stage's conversion below range
+left reset at 0.28 V (``signoff sim signoff/frolt.toml transfer --corner ss_hot`` on the
+extraction), so STOP now cuts it.
+
+Detector bias kicked through the wiring
+---------------------------------------
+
+In the first drawing the NMOS mirror gate that sets the detector's bias ran on the track beside the
+stop latch's output. The latch switches during the reset tick, and a femtofarad of coupling moved
+the bias by several percent for a few nanoseconds into the ramp, so the detector's delay depended
+on the crossing time. The stage's gain error on the extraction was +0.66 % at tt
+(``signoff sim signoff/frolt.toml transfer --corner tt``). The bias nets now take the tracks next
+to the supplies, with quiet nets between them and any net that switches, and the same run gives
++0.30 %.
+
+Mirror fingers narrower in the drawing
+--------------------------------------
+
+The mirror diode and the main device are drawn as 4 um fingers in pairs around each drain, while
+the schematic had 8 um fingers. The narrower fingers raise the mirror gate, so the 4 um copy that
+feeds the NMOS mirror carried less current on the extraction than on the schematic, and with it
+the detector's bias and the cascode bias. The schematic now has the drawn fingers, and the NMOS
+mirror and the cascode bias are sized from them.
