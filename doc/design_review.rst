@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of the stage was reviewed against the specification before any circuit was drawn, by
-working concrete cases through it by hand. A second review added three cases (S1 to S3). Each row
+working concrete cases through it by hand. A second review added three cases (S1 to S3), and a
+review of the first cut on transistors added ten more (D1 to D10, in the second table). Each row
 gives the failing case, its severity, the fix, and the test or run that covers it. Where nothing
 covers a case yet, the row says so, and the part stands in ``signoff/pending``.
 

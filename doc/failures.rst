@@ -297,11 +297,22 @@ the nearest metal3 trunk, signal trunks sit 1.4 um apart, and the second stage, 
 output inverters were widened about threefold. The extracted delay came to 1.35 ns at tt and
 1.26 ns to 1.57 ns over the corners, which still misses the 1.4 ns limit at ss_cold and ss_hot.
 
-gate puts its pole near 20 MHz, and the term is now 118 uV on the schematic
-(``signoff sim signoff/frolt.toml noise --corner tt --schematic``, at 85 C with a delay of
-1.23 ns). The main device's own noise sets most of what remains, and a larger capacitor would slow
-the mirror past the 75 ns that the wake-up allows. On the extraction the bench's delay, which runs
-to the fall of steer, grows to 1.64 ns with the wiring of the steering nets, and the term to 138 uV.
+Detector delay over the limit at the slow corners
+-------------------------------------------------
+
+The drawn detector of the previous note took 1.40 ns at tt, 1.54 ns at ss_cold and 1.57 ns at
+ss_hot (``signoff sim signoff/frolt_zcd.toml detector``), and the stage's gain error at ss_cold
+was +0.51 % against 0.4 % (``signoff sim signoff/design_checks.toml transfer --corner ss_cold``).
+Timing each node on the extracted block at tt split the delay into 0.71 ns for the first-stage
+outputs to cross, 0.37 ns for o2 to come down from the rail to ma, 0.21 ns for the replica output
+and 0.11 ns for the two inverters. Copies of the extracted netlist with one change each showed
+what each part buys: the second stage at twice the width 0.10 ns, the replica at twice the width
+0.04 ns, 180 uA in the tail with the loads scaled to keep a1 0.06 ns, the first-stage wiring
+halved 0.13 ns, and a tighter output clamp 0.18 ns at the cost of a1 (8.7 at tt, so below 8 at
+ff_hot), so the clamp stayed. The second stage and replica are now twice as wide, the tail
+carries 180 uA with the loads at 2.6 um and 2.34 um, and the o1b tracks no longer run out to the
+length of the o1a tracks. The extracted delay is 1.21 ns at tt, 1.31 ns at ss_cold, 1.35 ns at
+ss_hot and 1.15 ns at ff_hot, and the detector draws 383 uA at tt against 249 uA before.
 
 Delayed reset too slow once drawn
 ---------------------------------
@@ -335,3 +346,18 @@ the schematic had 8 um fingers. The narrower fingers raise the mirror gate, so t
 feeds the NMOS mirror carried less current on the extraction than on the schematic, and with it
 the detector's bias and the cascode bias. The schematic now has the drawn fingers, and the NMOS
 mirror and the cascode bias are sized from them.
+
+Reset switch opening before the ramp was steered away
+-----------------------------------------------------
+
+With the faster detector, the below-range conversion of the transfer bench (VIN 0.2 V) left
+reset at ss_hot: VRES came to 0.116 V against the bench's 0.1 V
+(``signoff sim signoff/design_checks.toml transfer --corner ss_hot``), and 8 of the 30 mismatch
+samples at ss_cold failed the same way (``offset --corner ss_cold``). STOP stayed high throughout,
+but the ramp source steers its current to OUT from the reset tick on, and its logic took 0.82 ns
+at ss_hot (0.64 ns at tt, 0.88 ns at ss_cold) to steer it back to the dump after RST fell, while
+the reset switch opened 0.13 ns after RST fell. For those 0.7 ns the 61 uA ran into VOUT. The
+reset switch's driver now ORs RST with a copy delayed through two L = 0.5 um inverters, so the
+switch opens 0.91 ns after RST falls at tt, 1.21 ns at ss_hot, 1.23 ns at ss_cold and 0.72 ns at
+ff_hot, and still closes within 0.16 ns of RST's rise. The same conversion at ss_hot now ends
+at 4 mV. The ramp loses up to 1.2 ns of its 17.5 ns window, where about 3 ns were spare.

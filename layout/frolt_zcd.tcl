@@ -160,26 +160,31 @@ set ch3 {VSS vg vr - o1a - o1b - r8 o3 - ob PD}
 set ch4 {VSS OUT ob - o3 r8 ma o2 pdb vg IBZ VDD}
 set ch5 {ma o2 o3 - ob pdb PD IBZ VDD}
 
+# Half heights of rows D, E and C: the tallest device of each, from its width
+# and the generator's 0.63 um (NMOS) or 0.655 um (PMOS) to the ring
+set half_d [expr {2.6 / 2 + 0.63}]
+set half_e [expr {3.6 / 2 + 0.63}]
+set half_c [expr {6.4 / 2 + 0.655}]
 set top 0.0
 set row_a [expr {$top - [channel_height $ch0] - 2.655}]
 set row_b [expr {$row_a - 2.655 - [channel_height $ch1] - 2.655}]
-set row_d [expr {$row_b - 2.655 - [channel_height $ch2] - 1.63}]
-set row_e [expr {$row_d - 1.63 - [channel_height $ch3] - 2.13}]
-set row_c [expr {$row_e - 2.13 - [channel_height $ch4] - 2.655}]
+set row_d [expr {$row_b - 2.655 - [channel_height $ch2] - $half_d}]
+set row_e [expr {$row_d - $half_d - [channel_height $ch3] - $half_e}]
+set row_c [expr {$row_e - $half_e - [channel_height $ch4] - $half_c}]
 channel ch0 $top $ch0
 channel ch1 [expr {$row_a - 2.655}] $ch1
 channel ch2 [expr {$row_b - 2.655}] $ch2
-channel ch3 [expr {$row_d - 1.63}] $ch3
-channel ch4 [expr {$row_e - 2.13}] $ch4
-set bottom [channel ch5 [expr {$row_c - 2.655}] $ch5]
+channel ch3 [expr {$row_d - $half_d}] $ch3
+channel ch4 [expr {$row_e - $half_e}] $ch4
+set bottom [channel ch5 [expr {$row_c - $half_c}] $ch5]
 
 # Row A: tail device in two halves round the bias diode, dummies at the ends
 puts "frolt_zcd: placing the bias and tail row"
-set x -15.75
+set x -18.33
 set x [device DA1 pfet_01v8 4 1 2 $x $row_a down]
-set x [device PTL pfet_01v8 4 1 7 $x $row_a down]
+set x [device PTL pfet_01v8 4 1 9 $x $row_a down]
 set x [device PB pfet_01v8 4 1 2 $x $row_a down]
-set x [device PTR pfet_01v8 4 1 7 $x $row_a down]
+set x [device PTR pfet_01v8 4 1 9 $x $row_a down]
 set x [device DA2 pfet_01v8 4 1 2 $x $row_a down]
 foreach d {DA1 DA2} {
     sd_all $d ch1 VDD VDD
@@ -223,8 +228,8 @@ ring DB2 right ch1 VDD
 puts "frolt_zcd: placing the loads and clamp"
 set x -17.45
 foreach {d w l} {
-    NPDG 0.42 0.15  NR2 2 0.15  NR1 1 0.5  DD1 2 0.5  NPDA 0.42 0.15  NXA 1.8 0.5
-    NDA 2 0.5  NCL 2 0.15  NDB 2 0.5  NXB 1.8 0.5  NPDB 0.42 0.15  DD2 2 0.5
+    NPDG 0.42 0.15  NR2 2 0.15  NR1 1 0.5  DD1 2.6 0.5  NPDA 0.42 0.15  NXA 2.34 0.5
+    NDA 2.6 0.5  NCL 2 0.15  NDB 2.6 0.5  NXB 2.34 0.5  NPDB 0.42 0.15  DD2 2.6 0.5
 } {
     set x [expr {[device $d nfet_01v8 $w $l 1 $x $row_d down 0] + 0.6}]
 }
@@ -249,10 +254,10 @@ foreach {column nd nw nl nleft nright ng pd pw pl pleft pright pg} {
     0 NPD3 0.42 0.15 o3 VSS PD      PPUA 0.42 0.15 VDD ma pdb
     1 NON2 1 0.15 VSS OUT ob        POP2 4 0.18 VDD OUT ob
     2 NON1 3 0.15 VSS ob o3         POP1 0.84 0.18 VDD ob o3
-    3 N7 1.8 0.15 VSS o3 r8         P7 1.8 0.2 VDD o3 o2
-    4 N8 1.8 0.15 VSS r8 r8         P8 1.8 0.2 VDD r8 ma
-    5 N3 1.6 0.2 VSS ma o1a         P3 3.2 0.2 VDD ma ma
-    6 N4 1.6 0.2 VSS o2 o1b         P5 3.2 0.2 VDD o2 ma
+    3 N7 3.6 0.15 VSS o3 r8         P7 3.6 0.2 VDD o3 o2
+    4 N8 3.6 0.15 VSS r8 r8         P8 3.6 0.2 VDD r8 ma
+    5 N3 3.2 0.2 VSS ma o1a         P3 6.4 0.2 VDD ma ma
+    6 N4 3.2 0.2 VSS o2 o1b         P5 6.4 0.2 VDD o2 ma
     7 NPDR 0.42 0.15 r8 VSS PD      PPUO 0.42 0.15 VDD o2 pdb
     8 NIPD 0.5 0.15 VSS pdb PD      PIPD 0.42 0.25 VDD pdb PD
     9 - 0 0 - - -                   PPUB 0.5 0.15 VDD IBZ pdb
@@ -274,7 +279,7 @@ foreach {column nd nw nl nleft nright ng pd pw pl pleft pright pg} {
 }
 set c_left [expr {-5.5 * $pitch - 1.2}]
 set c_right [expr {4.7 * $pitch + 1.8}]
-rect nwell $c_left [expr {$row_c - 2.95}] $c_right [expr {$row_c + 2.95}]
+rect nwell $c_left [expr {$row_c - $half_c - 0.295}] $c_right [expr {$row_c + $half_c + 0.295}]
 
 # Trunk positions
 # Supplies and slow controls run at the sides. Each signal's trunk goes on a
@@ -360,18 +365,6 @@ foreach ch [dict keys $track] {
             dict lappend reach $net $y
         }
         dict set track $ch $net ends $ends
-    }
-}
-
-# Give o1a and o1b the same track length in every channel they share
-foreach ch [dict keys $track] {
-    if {[dict exists $track $ch o1a] && [dict exists $track $ch o1b]} {
-        set a [dict get $track $ch o1a ends]
-        set b [dict get $track $ch o1b ends]
-        set reach_out [tcl::mathfunc::max {*}[lmap v [concat $a $b] {expr {abs($v)}}]]
-        foreach net {o1a o1b} {
-            dict set track $ch $net ends [list -$reach_out $reach_out]
-        }
     }
 }
 

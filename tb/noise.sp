@@ -100,7 +100,7 @@ wrdata noise_ramp.dat onoise_spectrum
 * detector and stop-logic delay on a ramp through the trip point
 tran 5p 12n
 meas tran tcross when v(vx)=$trip_v rise=1 from=5n
-meas tran tstop when v(xlogic.steer)=v(half) fall=1 from=5n
+meas tran tstop when v(xlogic.steerb)=v(half) rise=1 from=5n
 let td = tstop - tcross
 set td_v = $&td
 

@@ -21,12 +21,13 @@ The stage is single-ended. Input and residue swing 0.35 V to 1.15 V about VCM = 
 | Path | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a file: `frolt_cap_pair`, `frolt_sampling_network`, `frolt_ramp_source`, `frolt_reset_switch`, `frolt_zcd`, `frolt_strongarm`, `frolt_sub_adc` and the top level `frolt_stage` |
+| `layout/` | One Magic script for each drawn block (`frolt_cap_pair`, `frolt_zcd`, `frolt_ramp_source`) and `render_layout.py`, which draws the pictures in `doc/` |
 | `rtl/` | `frolt_sequencer.sv` and the one-vector wrapper that d_cosim loads |
-| `tb/` | ngspice testbenches, the shared testbench `frolt_testbench.spice`, the loading stage, the d_cosim wrapper, the VCT trim values and the sequencer testbench |
-| `frolt/` | Python measurement code: gain fit, residues at the sampling edges, wake-up time, power, power-down current and the noise estimate |
+| `tb/` | ngspice testbenches: the stage benches on the shared `frolt_testbench.spice`, one bench for each drawn block, the block checks, the loading stage, the d_cosim wrapper, the VCT trim values and the sequencer testbench |
+| `frolt/` | Python measurement code: gain fit, residues at the sampling edges, wake-up time, power, power-down current, the noise estimate and the bootstrap stress |
 | `tests/` | pytest with known answers (`tests/cases/` holds hand-written inputs) and the planted faults in `tests/faults/` |
-| `signoff/` | `frolt.toml`, the copy of the locked limits `frolt.limits.toml`, and `pending` |
-| `doc/` | `design_review.rst` and `failures.rst` |
+| `signoff/` | `frolt.toml` for the stage, one analog configuration for each drawn block, the copies of the locked limits, `design_checks.toml` for the block checks outside sign-off, and `pending` |
+| `doc/` | `design_review.rst`, `failures.rst`, `crossed_corners.rst` and the layout pictures |
 
 ## Signals
 
@@ -60,6 +61,10 @@ The sequencer counts 20 ticks of the bench clock per conversion, 2.5 ns each at 
 | LATCH2 | middle of tick 19 to middle of tick 1 |
 
 The ramp current is steered to VOUT from the reset tick on, while the reset switch still holds VOUT, and VOUT starts to rise when RST falls. On release of PD the first frame starts 17 ticks after a two-flop synchroniser, so its ramp starts 77.5 ns to 80 ns and its residue is sampled 95 ns to 97.5 ns after release.
+
+## Stability and start-up
+
+No stability or start-up bench applies to this stage. There is no linear feedback amplifier: the charge-transfer loop fires once a phase, since the detector stops the ramp once and the stop latch holds it stopped until the next ramp window, so there is no loop gain or phase margin to show. The detector's first stage uses cross-coupled loads at 0.9 of the diode width, below the ratio of 1 at which it would latch. Every bias is mirrored from IREF, which the bench draws out of the pin, and no block biases itself, so there is no second operating point and no start-up circuit. The wake-up bench covers the return of every bias after power-down.
 
 ## Results
 
