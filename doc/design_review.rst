@@ -3,9 +3,12 @@ Design review
 
 The plan of the stage was reviewed against the specification before any circuit was drawn, by
 working concrete cases through it by hand. A second review added three cases (S1 to S3), and a
-review of the first cut on transistors added ten more (D1 to D10, in the second table). Each row
-gives the failing case, its severity, the fix, and the test or run that covers it. Where nothing
-covers a case yet, the row says so, and the part stands in ``signoff/pending``.
+review of the first cut on transistors added ten more (D1 to D10, in the second table). A review
+of the faster detector and the delayed reset release, by a reviewer who read only the specification
+and the plan with the change, added E1 to E10 (third table). Each row gives the failing case, its
+severity, the fix, and the test or run that covers it. Where nothing covers a case yet, the row
+says so, and the part stands in ``signoff/pending``. Figures marked "extracted" come from the drawn
+ramp source, detector and capacitor pair; the rest of the stage is simulated from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +46,8 @@ covers a case yet, the row says so, and the part stands in ``signoff/pending``.
      - Serious
      - The steering pair sits at the main device's drain and feeds two cascodes. VOUT sees one
        cascode drain whose gate does not move during the ramp.
-     - ``tb/ramp_source_check.sp`` (output resistance and current); transfer bench, gain row.
+     - ``tb/ramp_source.sp`` (output resistance, current and the change of output capacitance);
+       transfer bench, gain row.
    * - R4
      - The first residue after wake-up came at 52.5 ns with 35 ns for the biases, the budget
        mixed its units, and a stage whose IREF path stayed open passed the bench.
@@ -51,8 +55,8 @@ covers a case yet, the row says so, and the part stands in ``signoff/pending``.
      - The first frame starts 17 ticks after the synchroniser (ramp at 77.5 ns to 80 ns,
        residue at 95 ns to 97.5 ns). The wake-up bench requires its settled residue within
        60 mV of the ideal, and every bench fails a run whose detector did not stop the ramp.
-     - Sequencer testbench (wake timing); wakeup bench. The planted fault that leaves the IREF
-       path open is not built yet.
+     - Sequencer testbench (wake timing); wakeup bench; the planted fault
+       ``iref_open_after_wake``, caught by the power-down row.
    * - R5
      - A model with only the output-resistance term cannot agree with the transistors within
        0.15 pp.
@@ -75,8 +79,9 @@ covers a case yet, the row says so, and the part stands in ``signoff/pending``.
      - The output resistance was sized at one corner only.
      - Minor
      - At least 3 Mohm at every corner.
-     - ``tb/ramp_source_check.sp`` prints the output resistance over 0.3 V to 0.75 V and
-       0.75 V to 1.2 V. It is not yet met at the top of the range at 1.7 V.
+     - ``tb/ramp_source.sp`` prints the smallest output resistance over 0.3 V to 1.2 V, the
+       locked row of ``signoff/frolt_ramp_source.toml``: at least 5.3 Mohm at every corner on the
+       extraction (see D3).
    * - R9
      - The 40 MS/s mode cannot meet its gain at ss_cold, where the doubled current leaves no
        headroom.
@@ -117,3 +122,186 @@ covers a case yet, the row says so, and the part stands in ``signoff/pending``.
      - Minor
      - The power-down figure is the sum of the magnitudes of the six mean pin currents.
      - ``frolt.post powerdown`` and its test with the IREF path left open (40 uA, not 0).
+
+Review of the first cut on transistors
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The detector's first-stage gain was 2.8 to 4.55 and rested on a difference of mirrored
+       currents. Its DC trip point moved from 0.681 V to 0.696 V with the supply, its noise was
+       430 uV, and the offset reached +47 mV at ff_hot.
+     - Serious
+     - Diode and cross-coupled NMOS loads of one length at a 0.9 width ratio set the gain, and a
+       second stage compares the two load currents, with a replica branch so that it switches
+       where they are equal. Extracted: a1 is 10.9, 12.4, 10.4 and 8.16 at tt, ss_cold, ss_hot
+       and ff_hot, the trip point sits within 0.1 mV of VCT at 0.65 V, 0.689 V and 0.72 V at
+       every corner, and a1 times the first-stage load is 878, 1073, 851 and 641 fF. The noise
+       row is still missed (see E1).
+     - ``signoff sim signoff/frolt_zcd.toml detector`` at each corner; ``detector_pole`` (on
+       the extraction) and ``detector_gm`` (on the schematic) in ``design_checks.toml``; offset
+       and noise rows.
+   * - D2
+     - About 43 uA through the next stage's top-plate switch (460 ohm to 1.4 kohm) gave a flat
+       offset of -59 mV at ss_cold.
+     - Serious
+     - An LVT NMOS top-plate switch (12/0.15 in four fingers) with a half-size dummy, no PMOS:
+       151, 266, 301 and 121 ohm at tt, ss_cold, ss_hot and ff_hot, a spread of 180 ohm, and a
+       top-plate step of 0.08 mV to 1.46 mV. The offset is +0.4 mV at ss_cold.
+     - ``switch_resistance`` and ``top_plate_injection`` in ``design_checks.toml``; offset and
+       function rows at every corner.
+   * - D3
+     - The ramp source's output resistance was 1.3 Mohm at ss_hot and the gain error -0.71 %.
+     - Serious
+     - A main device of 104/1 at 0.6 uA/um, a 64/0.5 output cascode and a cascode bias that
+       tracks the main device's saturation voltage. Extracted: at least 8.5, 6.2, 5.3 and
+       10.4 Mohm over 0.3 V to 1.2 V at tt, ss_cold, ss_hot and ff_hot, and at least 5.6 Mohm at
+       the crossed corners (``doc/crossed_corners.rst``). Gain error at ss_hot is +0.072 %.
+     - ``signoff run signoff/frolt_ramp_source.toml`` (locked row); gain row.
+   * - D4
+     - Bootstrap helper devices saw up to 2.13 V for tens of picoseconds at each turn-off at
+       ff_hot.
+     - Serious
+     - Every device of the three boot circuits apart from the bottom-plate switch is the kit's
+       thick-oxide g5v0d10v5. The 1.8 V devices see at most 1.907 V at ff_hot with the top input.
+     - ``boot_stress`` in ``design_checks.toml`` (``frolt.stress`` and its tests).
+   * - D5
+     - With the ladder opened in power-down, both taps were about 80 mV high at the first
+       decisions, so inputs just above a threshold took the wrong code and the wake-up was 146 ns
+       at ss_hot.
+     - Serious
+     - Ladder units of 6.25 kohm (16 uA) with 400 fF on each tap, so the taps settle before the
+       first decision. The wake-up bench runs three releases with inputs of 0.665 V, 0.895 V and
+       1.10 V and reports the worst: 96.4 ns at every corner (96.41 ns to 96.46 ns).
+     - Wake-up row at every corner; ``sub_adc_check`` (tap error and codes).
+   * - D6
+     - The 200 fF cascode-gate capacitor of the failure notes was missing from the netlist.
+     - Minor
+     - ``XCDEC`` (200 fF on vbc) is in the ramp source and in its drawing.
+     - LVS of ``signoff/frolt_ramp_source.toml``.
+   * - D7
+     - The noise bench drove VCT from an ideal source.
+     - Minor
+     - The noise bench has the stage testbench's 1 kohm and 2 pF on VCT.
+     - ``tb/noise.sp``.
+   * - D8
+     - The offset bench's steps give residues 20 mV from the loading stage's thresholds, and its
+       comparators had about 7.5 mV sigma.
+     - Minor
+     - A 6/0.6 LVT input pair and native kickback-cancelling devices in the StrongARM:
+       3.77 mV sigma over 30 samples at tt, and a
+       sub-ADC input capacitance that moves by 0.47 fF to 0.96 fF over the range. The steps and the 20 mV check stay.
+     - ``comparator_offset`` with 30 samples; ``sub_adc_input_cap``; offset mismatch row.
+   * - D9
+     - The detector delay was 1.20 ns at tt and 1.43 ns at ss against the plan's 1.0 ns and
+       1.4 ns.
+     - Minor
+     - See D1 and the failure notes. Extracted: 1.21, 1.31, 1.35 and 1.15 ns at tt, ss_cold,
+       ss_hot and ff_hot, within the locked 1.4 ns, and 1.13 ns to 1.38 ns at the crossed
+       corners. The plan's 0.9 ns at tt is not reached.
+     - ``signoff run signoff/frolt_zcd.toml`` (locked row).
+   * - D10
+     - The README's 50 minutes for CI disagreed with a 17 minute clean-clone run.
+     - Minor
+     - Bench steps were halved once and kept where the figures moved by under a tenth of their
+       margin (transfer 25 ps, offset, power and wake-up 50 ps, power-down 200 ps). The README
+       gives the minutes of the last clean-clone run and each bench's time alone at tt.
+     - README, "Run times".
+
+Review of the faster detector and the delayed reset release
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The noise row is likely missed: the summing node carries about 130 fF besides C1 and C2,
+       which adds to the sampled kT/C and to the detector's gain from VX to the input, and the
+       detector's loads add to its input pair's noise. Hand estimate 215 uV to 275 uV.
+     - Serious
+     - The row is missed on the extraction: 344.7 uV at tt and 85 C (detector 304 uV, sampled charge 120 uV, ramp source
+       108 uV). The bench's sampled term now counts
+       the whole summing node through the feedback factor. The loads give 59 % of the detector's
+       noise power and the input pair 25 % (``noise_contrib``); the fixes that would cut them cost
+       delay past the locked 1.4 ns or power past 0.8 mW (``doc/failures.rst``).
+     - Noise row, pending; ``noise_contrib`` in ``design_checks.toml``.
+   * - E2
+     - The gain error is positive (+0.32 % at tt) while the output capacitance change and the
+       output resistance each make it negative, so an unidentified term of about +0.5 % sits in
+       it, which a model built from the planned terms would miss by 0.4 pp to 0.6 pp.
+     - Serious
+     - Not fixed yet. The model agreement row is pending, and the term must be found with the
+       model.
+     - Model agreement row, pending.
+   * - E3
+     - Gain error +0.39 % at ff_hot has no margin, and ss_hot was not shown; ff at 1.7 V and
+       85 C may cross the limit.
+     - Serious
+     - The transfer bench gives +0.251 %, +0.204 %, +0.072 % and +0.338 % at tt, ss_cold,
+       ss_hot and ff_hot, and +0.262 %, +0.223 % and +0.200 % at ff_hot_1v7, sf_hot and fs_hot.
+       The delayed reset release lowered the gain error at tt from +0.32 % to +0.25 %, since the
+       switch-over kick now settles before the ramp starts.
+     - Gain row at every corner; ``transfer`` at ff_hot_1v7, sf_hot and fs_hot in
+       ``doc/crossed_corners.rst``.
+   * - E4
+     - The widened second stage could mirror the tail's off leakage in power-down.
+     - Serious if so
+     - No fault: the first-stage outputs, the clamp bias and the replica are pulled to ground and
+       the second-stage mirror to VDD in power-down. The detector draws 1.08 nA at ff_hot in
+       power-down, and the stage draws 1.04 uA at ff_hot.
+     - ``detector`` at ff_hot; power-down row.
+   * - E5
+     - The delayed reset release is an open-loop race against the ramp source's steering (0.19 ns
+       of margin at ff_hot), and every conversion loses up to 1.2 ns of its ramp window.
+     - Minor
+     - Not changed. Gating the delayed copy with STOP would release in-range conversions at once;
+       the margins are shown at every corner and crossing by the function row.
+     - Function row at every corner; ``offset`` at the crossed corners.
+   * - E6
+     - The wake-up budget (0.5 % of the ss_hot overshoot) now fills the whole 0.8 mV row.
+     - Minor
+     - The wake-up row holds with margin on the extraction: 96.4 ns at every corner (96.41 ns to 96.46 ns).
+     - Wake-up row at every corner.
+   * - E7
+     - The detector's delay row is measured at 50 mV/ns at VX, while the stage ramps VX at about
+       35 mV/ns to 42 mV/ns.
+     - Minor
+     - The locked row stays as written. The noise bench measures the delay on the stage's own
+       ramp (1.41 ns at tt and 85 C), and the model must take it from there.
+     - Noise bench (``detector_delay_ns``); model, pending.
+   * - E8
+     - Mismatch is about 10 mV sigma at the residue against the plan's 2 mV at VX, and the
+       offset margin is thin at ss, -20 C with R and C low.
+     - Minor
+     - Not changed. The offset mismatch row holds with -14.9 mV to +25.6 mV at tt, 30 samples at
+       ss_cold give -16.2 mV to +22.7 mV, and the nominal offset at ss_cold_rc_low is +23.3 mV.
+       Larger loads would cut the mismatch but lengthen the delay (see E1).
+     - Offset mismatch row; ``offset`` at the crossed corners and 30 samples at ss_cold and
+       ff_hot (``doc/crossed_corners.rst``).
+   * - E9
+     - The detector draws more while VX is below VCT, so power depends on the input; residues
+       near the top could add about 43 uW.
+     - Minor
+     - The power bench visits all three codes. With every residue near the top
+       (``power_top``) the stage draws 0.778 mW at tt, within the 0.8 mW row.
+     - ``power_top`` in ``design_checks.toml``; power row.
+   * - E10
+     - The ramp source's headroom at ss_cold with the larger current is not shown.
+     - Minor
+     - At ss_cold the output resistance is at least 6.19 Mohm up to 1.2 V, and the output
+       capacitance grows by 8.85 fF from 0.35 V to 1.15 V.
+     - ``signoff sim signoff/frolt_ramp_source.toml ramp_source --corner ss_cold``.

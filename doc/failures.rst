@@ -8,7 +8,7 @@ Low-threshold mirror with no output resistance
 ----------------------------------------------
 
 The first ramp source used pfet_01v8_lvt for the mirror and the main device. Its output
-resistance came out at 0.5 Mohm to 0.8 Mohm (``ramp_source_check``), and the stage's gain error
+resistance came out at 0.5 Mohm to 0.8 Mohm (the ramp-source bench of the time), and the stage's gain error
 in a first charge-transfer loop was -0.21 %. A sweep of the drain voltage showed an output
 resistance of only 20 kohm to 46 kohm for the LVT device at 0.2 V to 0.3 V across it, which is
 drain-induced barrier lowering rather than saturation. The mirror and the main device now use
@@ -361,3 +361,31 @@ reset switch's driver now ORs RST with a copy delayed through two L = 0.5 um inv
 switch opens 0.91 ns after RST falls at tt, 1.21 ns at ss_hot, 1.23 ns at ss_cold and 0.72 ns at
 ff_hot, and still closes within 0.16 ns of RST's rise. The same conversion at ss_hot now ends
 at 4 mV. The ramp loses up to 1.2 ns of its 17.5 ns window, where about 3 ns were spare.
+
+Noise out of reach within the delay and power limits
+----------------------------------------------------
+
+The input-referred noise estimate has missed the specification's 250 uV at tt and 85 C in every
+version of the detector:
+
+#. The first cut, with current-starved diode loads and a first-stage gain of 3.6, gave 477 uV,
+   of which the detector gave 430 uV.
+#. Diode and cross-coupled loads at a 0.9 width ratio raised the gain to 8 to 12, and the
+   estimate came to about 370 uV on the schematic.
+#. The drawn detector, with a 1 pF capacitor on the ramp source's mirror gate, gave 342 uV
+   (detector 304 uV, ramp source 117 uV, kT/C 103 uV).
+#. With 180 uA in the tail, the loads scaled to keep the gain and the second stage doubled for
+   the delay, the detector's term stayed at 304 uV (``signoff sim signoff/design_checks.toml noise
+   --corner tt``), since the loads were scaled with the pair.
+
+Split by device on the schematic at 85 C (``noise_contrib``), the four load devices give 59 % of
+the detector's noise power at its first-stage output, half of it thermal and a third of it
+flicker, and the input pair 25 %. To bring the total within 250 uV with the sampled and ramp
+terms as they are, the detector's term must fall to about 190 uV, a factor of 2.5 in noise power.
+Raising a1 times the first-stage load by that factor at the same gm1 stretches the first stage's
+share of the delay from 0.7 ns to about 1.8 ns, past the locked 1.4 ns. Raising gm1 by that
+factor at the same time constant needs more than twice the tail current, past the 0.8 mW stage
+limit. Loads at a lower gm/Id would cut their share, but their larger gate-source voltage takes
+the input pair out of saturation at ss_cold with VCT at 0.72 V, and even halving the loads'
+noise power would leave the detector's term near 255 uV. The row stays in ``signoff/pending``
+with its best figure.

@@ -71,9 +71,12 @@ def window_power(frequency, density, window):
 
 
 def input_noise(parameters, detector, ramp, temperature_c):
-    """Input-referred terms in V rms: kT/C, detector over 2β, ramp charge over Td over 2·Co."""
+    """Input-referred terms in V rms: sampled charge, detector over 2β, ramp charge over Td over 2·Co."""
     kelvin = temperature_c + 273.15
-    sampling = math.sqrt(BOLTZMANN * kelvin / parameters["cs"])
+
+    # Sampled charge kT·(C1 + C2 + Cx) over C1 + C2, with C2 = cs/2 and C1 + C2 + Cx = C2/β
+    summing_node = parameters["cs"] / 2 / parameters["beta"]
+    sampling = math.sqrt(BOLTZMANN * kelvin * summing_node) / parameters["cs"]
     detector_at_vx = math.sqrt(band_power(*detector)) / parameters["a1"]
     detector_at_input = detector_at_vx / (2 * parameters["beta"])
     ramp_at_output = math.sqrt(window_power(*ramp, parameters["td"])) / parameters["co"]

@@ -35,11 +35,18 @@ def flat(level, start=1e3, stop=1e11, points=4001):
 
 # Known answers
 
-def test_sampling_term_is_kt_over_c():
-    print("kT/C of 400 fF at 85 C")
+def test_sampling_term_counts_the_summing_node():
+    print("charge of 444 fF on the summing node over 400 fF at 85 C")
     terms = noise.input_noise(PARAMETERS, flat(0.0), flat(0.0), 85.0)
-    assert terms["sampling"] == pytest.approx(math.sqrt(1.380649e-23 * 358.15 / 400e-15), rel=1e-9)
-    assert terms["sampling"] == pytest.approx(111.2e-6, abs=0.1e-6)
+    assert terms["sampling"] == pytest.approx(math.sqrt(1.380649e-23 * 358.15 * 200e-15 / 0.45) / 400e-15, rel=1e-9)
+    assert terms["sampling"] == pytest.approx(117.2e-6, abs=0.1e-6)
+
+
+def test_sampling_term_grows_with_the_summing_node():
+    print("a lower feedback factor means more parasitic capacitance at VX")
+    base = noise.input_noise(PARAMETERS, flat(0.0), flat(0.0), 85.0)
+    lower = noise.input_noise(dict(PARAMETERS, beta=0.3), flat(0.0), flat(0.0), 85.0)
+    assert lower["sampling"] == pytest.approx(base["sampling"] * math.sqrt(0.45 / 0.3), rel=1e-9)
 
 
 def test_band_power_of_a_flat_band():

@@ -68,27 +68,29 @@ No stability or start-up bench applies to this stage. There is no linear feedbac
 
 ## Results
 
-The figures below come from one `signoff run signoff/frolt.toml` on the schematic netlists, with estimated wire loads, since no block is drawn yet. The last line of `signoff run` decides what is signed off. See `signoff/pending` for every row that is not met or not built.
+The figures below come from `signoff sim` runs of the stage's benches (`signoff/design_checks.toml`, which includes `signoff/frolt.toml`) and of each drawn block's configuration, with VCT at 0.689 V. The ramp source, the detector and the capacitor pair are simulated from their extracted layouts (capacitance only) in every bench. The sampling network, the reset switch, the sub-ADC and its comparators are simulated from their schematics. The last line of `signoff run` decides what is signed off, and `signoff/pending` lists every row that is not met or not built. The margin is the distance from the worst figure to the limit, as a share of the limit.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
-|---|---|---|---|---|---|---|
-| Conversion error, typical corner (`transfer`) | ≤ 30 mV | 2.11 | | | | met |
-| Conversion error, every corner (`transfer`) | ≤ 30 mV | 2.11 | run fails | 15.7 | 23.8 | pending |
-| Residue gain error (`transfer`) | ±0.4 % | +0.142 | run fails | −0.715 | −0.255 | pending |
-| Residue offset, VCT nominal (`offset`) | ±50 mV | −2.5 | run fails | −26.1 | +47.1 | pending |
-| Residue offset, 30 mismatch samples at tt (`offset`) | ±50 mV | −18.8 to +20.4, two runs fail | | | | pending |
-| Wake-up to 0.8 mV (`wakeup`) | ≤ 100 ns | 96.4 | 96.4 | 96.4 | 96.4 | met |
-| Power at 20 MS/s (`power`) | ≤ 0.8 mW | 0.620 | | | | met |
-| Power-down current, sum of pin magnitudes (`powerdown`) | ≤ 2 uA | | | | 1.33 | met |
-| Input-referred noise at 85 C, estimate (`noise`) | ≤ 250 uV | 477 | | | | pending |
-| 9-bit pipeline SNDR (model) | ≥ 50 dB | not built | | | | pending |
-| Model against transistors, gain error | ≤ 0.15 pp | not built | | | | pending |
-| Sequencer testbench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | | | met |
-| Sequencer slack and routing (OpenROAD) | ≥ 0 ns, 0 | not built | | | | pending |
-| Stretch: gain error at 40 MS/s (`transfer_40msps`) | ±0.4 % | −0.527 | run fails | run fails | run fails | printed only |
-| Stretch: power-down current (`powerdown`) | ≤ 0.2 uA | | | | 1.33 | printed only |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Margin | State |
+|---|---|---|---|---|---|---|---|
+| Conversion error (`transfer`) | ≤ 30 mV | 1.63 | 1.01 | 4.56 | 3.09 | 85 % | met |
+| Residue gain error (`transfer`) | ±0.4 % | +0.251 | +0.204 | +0.072 | +0.338 | 15 % | met |
+| Residue offset, VCT set at tt (`offset`) | ±50 mV | +2.0 | +0.4 | +8.3 | +4.8 | 83 % | met |
+| Residue offset, 30 mismatch samples at tt (`offset`) | ±50 mV | −14.9 to +25.6 | | | | 49 % | met |
+| Wake-up to 0.8 mV, worst of three inputs (`wakeup`) | ≤ 100 ns | 96.43 | 96.46 | 96.45 | 96.41 | 3.5 % | met |
+| Power at 20 MS/s (`power`) | ≤ 0.8 mW | 0.739 | | | | 7.6 % | met |
+| Power-down current, sum of pin magnitudes (`powerdown`) | ≤ 2 uA | | | | 1.04 | 48 % | met |
+| Input-referred noise at 85 C, estimate (`noise`) | ≤ 250 uV | 344.7 | | | | −38 % | pending |
+| Ramp source output resistance, 0.3 V to 1.2 V (`frolt_ramp_source`) | ≥ 3 Mohm | 8.46 | 6.19 | 5.34 | 10.45 | 78 % | met |
+| Detector delay (`frolt_zcd`) | ≤ 1.4 ns | 1.207 | 1.311 | 1.350 | 1.150 | 3.6 % | met |
+| Capacitor pair C1/C2 ratio error (`frolt_cap_pair`) | ±0.05 % | 0 | 0 | 0 | 0 | 100 % | met |
+| 9-bit pipeline SNDR (model) | ≥ 50 dB | not built | | | | | pending |
+| Model against transistors, gain error | ≤ 0.15 pp | not built | | | | | pending |
+| Sequencer testbench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | | | | met |
+| Sequencer slack and routing (OpenROAD) | ≥ 0 ns, 0 | not built | | | | | pending |
+| Stretch: gain error at 40 MS/s (`transfer_40msps`) | ±0.4 % | run fails | | | | | printed only |
+| Stretch: power-down current (`powerdown`) | ≤ 0.2 uA | | | | 1.04 | | printed only |
 
-"Run fails" means that the bench's own checks rejected the run (a residue more than 60 mV from the ideal transfer, or a below-range conversion that left reset), so it printed no figure. VCT is 0.676 V at 20 MS/s and 0.662 V at 40 MS/s, each set from the `transfer` and `transfer_40msps` benches at tt (`tb/frolt_trim.spice`).
+The commands were `signoff sim signoff/design_checks.toml BENCH --corner CORNER` for the stage rows (the noise row at 85 C), and `signoff sim signoff/frolt_BLOCK.toml BENCH --corner CORNER` for the three drawn blocks. With every residue near the top of the range the stage draws 0.778 mW at tt (`power_top`), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt, because its below-range conversion leaves reset. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +23.3 mV and the detector delay within 1.38 ns.
 
 ## Use
 
