@@ -90,7 +90,7 @@ The figures below come from `signoff sim` runs of the stage's benches (`signoff/
 | Stretch: gain error at 40 MS/s (`transfer_40msps`) | ±0.4 % | run fails | | | | | printed only |
 | Stretch: power-down current (`powerdown`) | ≤ 0.2 uA | | | | 1.04 | | printed only |
 
-The commands were `signoff sim signoff/design_checks.toml BENCH --corner CORNER` for the stage rows (the noise row at 85 C), and `signoff sim signoff/frolt_BLOCK.toml BENCH --corner CORNER` for the three drawn blocks. With every residue near the top of the range the stage draws 0.778 mW at tt (`power_top`), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt, because its below-range conversion leaves reset. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +23.3 mV and the detector delay within 1.38 ns.
+The commands were `signoff sim signoff/design_checks.toml BENCH --corner CORNER` for the stage rows (the noise row at 85 C), and `signoff sim signoff/frolt_BLOCK.toml BENCH --corner CORNER` for the three drawn blocks. With every residue near the top of the range the stage draws 0.778 mW at tt (`power_top`), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt: its lowest in-range conversion (VIN 0.37 V) stays at reset, with VCT at 0.662 V. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +23.3 mV and the detector delay within 1.38 ns.
 
 ## Use
 
@@ -105,4 +105,20 @@ make check      # run the tests and every sign-off configuration
 
 ## Run times
 
-Wall-clock time of each bench at tt in a full `signoff run`, with eight single-thread ngspice runs sharing the machine: `transfer` 470 s, `offset` 242 s, `wakeup` 611 s, `power` 266 s, `powerdown` 346 s (ff_hot), `noise` 93 s and `transfer_40msps` 349 s. The transfer bench is over its 3-minute aim and the offset bench over its 1-minute aim. The whole `.ci/run`, with 30 mismatch samples and the planted faults, took about 50 minutes on eight cores.
+Each bench was timed alone at tt on an otherwise idle machine, as one single-thread ngspice run (`signoff sim CONFIG BENCH --corner tt --samples 0`):
+
+| Bench | Seconds |
+|---|---|
+| `transfer` | 275 |
+| `offset` | 81 |
+| `wakeup` | 465 |
+| `power` | 215 |
+| `powerdown` | 264 |
+| `noise` (at 85 C) | 237 |
+| `transfer_40msps` | 385 |
+| `sequencer` (Icarus) | 1 |
+| `detector` (`frolt_zcd`) | 69 |
+| `ramp_source` (`frolt_ramp_source`) | 121 |
+| `cap_pair` (`frolt_cap_pair`) | 6 |
+
+A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. @CI_MINUTES@
