@@ -4,8 +4,8 @@ Design review
 The plan of the stage was reviewed against the specification before any circuit was drawn, by
 working concrete cases through it by hand. A second review added three cases (S1 to S3), and a
 review of the first cut on transistors added ten more (D1 to D10, in the second table). A review
-of the faster detector and the delayed reset release, by a reviewer who read only the specification
-and the plan with the change, added E1 to E10 (third table). Each row gives the failing case, its
+of the faster detector and the delayed reset release, worked from the specification and the plan
+with the change alone, added E1 to E10 (third table). Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. Where nothing covers a case yet, the row
 says so, and the part stands in ``signoff/pending``. Figures marked "extracted" come from the drawn
 ramp source, detector and capacitor pair; the rest of the stage is simulated from its schematic.

@@ -26,7 +26,7 @@ The stage is single-ended. Input and residue swing 0.35 V to 1.15 V about VCM = 
 | `tb/` | ngspice testbenches: the stage benches on the shared `frolt_testbench.spice`, one bench for each drawn block, the block checks, the loading stage, the d_cosim wrapper, the VCT trim values and the sequencer testbench |
 | `frolt/` | Python measurement code: gain fit, residues at the sampling edges, wake-up time, power, power-down current, the noise estimate and the bootstrap stress |
 | `tests/` | pytest with known answers (`tests/cases/` holds hand-written inputs) and the planted faults in `tests/faults/` |
-| `signoff/` | `frolt.toml` for the stage, one analog configuration for each drawn block, the copies of the locked limits, `design_checks.toml` for the block checks outside sign-off, and `pending` |
+| `signoff/` | `frolt.toml` for the stage, one analog configuration for each drawn block, the copies of the locked limits, `design_checks.toml` and `cap_pair_checks.toml` for the block checks outside sign-off, `crossed_corners.toml` with the corners that cross the specification's ranges, and `pending` |
 | `doc/` | `design_review.rst`, `failures.rst`, `crossed_corners.rst` and the layout pictures |
 
 ## Signals
@@ -121,4 +121,4 @@ Each bench was timed alone at tt on an otherwise idle machine, as one single-thr
 | `ramp_source` (`frolt_ramp_source`) | 121 |
 | `cap_pair` (`frolt_cap_pair`) | 6 |
 
-A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. @CI_MINUTES@
+A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` with an empty HOME took 31 minutes on eight cores (1875 s: tests 13 s, the stage's rows 1400 s, its faults 209 s, the three drawn blocks about 4 minutes), one minute over the 30-minute aim. The 40 MS/s stretch runs and the 30 mismatch samples take the largest shares.
