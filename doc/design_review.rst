@@ -262,7 +262,7 @@ Review of the faster detector and the delayed reset release
      - Serious if so
      - No fault: the first-stage outputs, the clamp bias and the replica are pulled to ground and
        the second-stage mirror to VDD in power-down. The detector draws 1.08 nA at ff_hot in
-       power-down, and the stage draws 1.04 uA at ff_hot.
+       power-down, and the stage draws 1.06 uA at ff_hot.
      - ``detector`` at ff_hot; power-down row.
    * - E5
      - The delayed reset release is an open-loop race against the ramp source's steering (0.19 ns

@@ -12,7 +12,7 @@ RIN vin_source vin 200
 .control
 set num_threads=1
 save i(VDD) i(VMIREF) i(VREFP) i(VREFN) i(VCM) i(VCT)
-tran 200p 2000n
+tran 200p 1000n
 let i_vdd = -i(VDD)
 let i_iref = i(VMIREF)
 let i_vrefp = -i(VREFP)

@@ -78,7 +78,7 @@ The figures below come from `signoff sim` runs of the stage's benches (`signoff/
 | Residue offset, 30 mismatch samples at tt (`offset`) | ±50 mV | −14.9 to +25.6 | | | | 49 % | met |
 | Wake-up to 0.8 mV, worst of three inputs (`wakeup`) | ≤ 100 ns | 96.43 | 96.46 | 96.45 | 96.41 | 3.5 % | met |
 | Power at 20 MS/s (`power`) | ≤ 0.8 mW | 0.739 | | | | 7.6 % | met |
-| Power-down current, sum of pin magnitudes (`powerdown`) | ≤ 2 uA | | | | 1.04 | 48 % | met |
+| Power-down current, sum of pin magnitudes (`powerdown`) | ≤ 2 uA | | | | 1.06 | 47 % | met |
 | Input-referred noise at 85 C, estimate (`noise`) | ≤ 250 uV | 344.7 | | | | −38 % | pending |
 | Ramp source output resistance, 0.3 V to 1.2 V (`frolt_ramp_source`) | ≥ 3 Mohm | 8.46 | 6.19 | 5.34 | 10.45 | 78 % | met |
 | Detector delay (`frolt_zcd`) | ≤ 1.4 ns | 1.207 | 1.311 | 1.350 | 1.150 | 3.6 % | met |
@@ -88,7 +88,7 @@ The figures below come from `signoff sim` runs of the stage's benches (`signoff/
 | Sequencer testbench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | | | | met |
 | Sequencer slack and routing (OpenROAD) | ≥ 0 ns, 0 | not built | | | | | pending |
 | Stretch: gain error at 40 MS/s (`transfer_40msps`) | ±0.4 % | run fails | | | | | printed only |
-| Stretch: power-down current (`powerdown`) | ≤ 0.2 uA | | | | 1.04 | | printed only |
+| Stretch: power-down current (`powerdown`) | ≤ 0.2 uA | | | | 1.06 | | printed only |
 
 The commands were `signoff sim signoff/design_checks.toml BENCH --corner CORNER` for the stage rows (the noise row at 85 C), and `signoff sim signoff/frolt_BLOCK.toml BENCH --corner CORNER` for the three drawn blocks. With every residue near the top of the range the stage draws 0.778 mW at tt (`power_top`), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt: its lowest in-range conversion (VIN 0.37 V) stays at reset, with VCT at 0.662 V. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +23.3 mV and the detector delay within 1.38 ns.
 
@@ -113,7 +113,7 @@ Each bench was timed alone at tt on an otherwise idle machine, as one single-thr
 | `offset` | 81 |
 | `wakeup` | 465 |
 | `power` | 215 |
-| `powerdown` | 264 |
+| `powerdown` | 84 |
 | `noise` (at 85 C) | 237 |
 | `transfer_40msps` | 385 |
 | `sequencer` (Icarus) | 1 |
