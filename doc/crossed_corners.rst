@@ -173,25 +173,25 @@ Detector
      - Trip point against VCT (mV)
      - Supply (uA)
    * - tt
-     - 1.207
+     - 1.209
      - 10.9
      - -0.1
-     - 383
+     - 386
    * - ss_cold
-     - 1.311
+     - 1.316
      - 12.4
      - -0.1
-     - 336
+     - 337
    * - ss_hot
-     - 1.350
-     - 10.4
+     - 1.353
+     - 10.5
      - -0.1
-     - 390
+     - 393
    * - ff_hot
-     - 1.150
-     - 8.16
+     - 1.154
+     - 8.33
      - -0.1
-     - 433
+     - 437
    * - ss_cold_rc_low
      - 1.381
      - 12.3
@@ -233,7 +233,7 @@ Detector
      - -0.1
      - 429
 
-The figures at the signed-off corners come from ``signoff sim signoff/frolt_zcd.toml detector``.
+The figures at the signed-off corners come from ``signoff run signoff/frolt_zcd.toml``.
 The trip point is found on a 0.2 mV grid.
 
 Ramp source

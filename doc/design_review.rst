@@ -142,7 +142,7 @@ Review of the first cut on transistors
      - Serious
      - Diode and cross-coupled NMOS loads of one length at a 0.9 width ratio set the gain, and a
        second stage compares the two load currents, with a replica branch so that it switches
-       where they are equal. Extracted: a1 is 10.9, 12.4, 10.4 and 8.16 at tt, ss_cold, ss_hot
+       where they are equal. Extracted: a1 is 10.9, 12.4, 10.5 and 8.33 at tt, ss_cold, ss_hot
        and ff_hot, the trip point sits within 0.1 mV of VCT at 0.65 V, 0.689 V and 0.72 V at
        every corner, and a1 times the first-stage load is 878, 1073, 851 and 641 fF. The noise
        row is still missed (see E1).
@@ -204,7 +204,7 @@ Review of the first cut on transistors
      - The detector delay was 1.20 ns at tt and 1.43 ns at ss against the plan's 1.0 ns and
        1.4 ns.
      - Minor
-     - See D1 and the failure notes. Extracted: 1.21, 1.31, 1.35 and 1.15 ns at tt, ss_cold,
+     - See D1 and the failure notes. Extracted: 1.21, 1.32, 1.35 and 1.15 ns at tt, ss_cold,
        ss_hot and ff_hot, within the locked 1.4 ns, and 1.13 ns to 1.38 ns at the crossed
        corners. The plan's 0.9 ns at tt is not reached.
      - ``signoff run signoff/frolt_zcd.toml`` (locked row).

@@ -77,11 +77,11 @@ The figures below come from `signoff sim` runs of the stage's benches (`signoff/
 | Residue offset, VCT set at tt (`offset`) | ±50 mV | +2.0 | +0.4 | +8.3 | +4.8 | 83 % | met |
 | Residue offset, 30 mismatch samples at tt (`offset`) | ±50 mV | −14.9 to +25.6 | | | | 49 % | met |
 | Wake-up to 0.8 mV, worst of three inputs (`wakeup`) | ≤ 100 ns | 96.43 | 96.46 | 96.45 | 96.41 | 3.5 % | met |
-| Power at 20 MS/s (`power`) | ≤ 0.8 mW | 0.739 | | | | 7.6 % | met |
+| Power at 20 MS/s (`power`) | ≤ 0.8 mW | 0.748 | | | | 6.5 % | met |
 | Power-down current, sum of pin magnitudes (`powerdown`) | ≤ 2 uA | | | | 1.06 | 47 % | met |
 | Input-referred noise at 85 C, estimate (`noise`) | ≤ 250 uV | 344.7 | | | | −38 % | pending |
 | Ramp source output resistance, 0.3 V to 1.2 V (`frolt_ramp_source`) | ≥ 3 Mohm | 8.46 | 6.19 | 5.34 | 10.45 | 78 % | met |
-| Detector delay (`frolt_zcd`) | ≤ 1.4 ns | 1.207 | 1.311 | 1.350 | 1.150 | 3.6 % | met |
+| Detector delay (`frolt_zcd`) | ≤ 1.4 ns | 1.209 | 1.316 | 1.353 | 1.154 | 3.4 % | met |
 | Capacitor pair C1/C2 ratio error (`frolt_cap_pair`) | ±0.05 % | 0 | 0 | 0 | 0 | 100 % | met |
 | 9-bit pipeline SNDR (model) | ≥ 50 dB | not built | | | | | pending |
 | Model against transistors, gain error | ≤ 0.15 pp | not built | | | | | pending |
