@@ -2,13 +2,14 @@
 .subckt frolt_reset_switch VDD VSS OUT RST
 
 * opening delay
-* The switch opens a delay after RST falls, so that with STOP high the ramp source has steered
-* its current back to the dump before OUT is let go; it closes with RST's rise.
-XDA1P ra RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The switch opens after RST falls only once a delayed copy has fallen too. With STOP high the
+* ramp source takes 0.5 ns to 0.9 ns to steer its current back to the dump, and OUT must stay held
+* until then. The switch still closes with RST's rise.
+XDA1P ra RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ L = 0.5 and a gate load on each node: 0.72 ns (ff_hot) to 1.23 ns (ss_cold), tracking the ramp source's logic
 XDA1N ra RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDA2P rd ra VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDA2N rd ra VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCA  VSS ra VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCA  VSS ra VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ gate load, about 8 fF
 XCB  VSS rd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * driver: gate = RST or its delayed copy

@@ -253,8 +253,9 @@ Review of the faster detector and the delayed reset release
      - Serious
      - The transfer bench gives +0.251 %, +0.204 %, +0.072 % and +0.338 % at tt, ss_cold,
        ss_hot and ff_hot, and +0.262 %, +0.223 % and +0.200 % at ff_hot_1v7, sf_hot and fs_hot.
-       The delayed reset release lowered the gain error at tt from +0.32 % to +0.25 %, since the
-       switch-over kick now settles before the ramp starts.
+       The delayed reset release lowered the gain error at tt from +0.32 % to +0.25 %, most
+       likely because the switch-over kick has longer to settle before the ramp starts; no run
+       has separated that term.
      - Gain row at every corner; ``transfer`` at ff_hot_1v7, sf_hot and fs_hot in
        ``doc/crossed_corners.rst``.
    * - E4

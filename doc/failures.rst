@@ -371,15 +371,17 @@ version of the detector:
 #. The first cut, with current-starved diode loads and a first-stage gain of 3.6, gave 477 uV,
    of which the detector gave 430 uV.
 #. Diode and cross-coupled loads at a 0.9 width ratio raised the gain to 8 to 12, and the
-   estimate came to about 370 uV on the schematic.
+   estimate came to about 370 uV on the schematic (``noise`` at tt with ``--schematic``, before
+   any block was drawn).
 #. The drawn detector, with a 1 pF capacitor on the ramp source's mirror gate, gave 342 uV
    (detector 304 uV, ramp source 117 uV, kT/C 103 uV).
 #. With 180 uA in the tail, the loads scaled to keep the gain and the second stage doubled for
    the delay, the detector's term stayed at 304 uV (``signoff sim signoff/design_checks.toml noise
    --corner tt``), since the loads were scaled with the pair.
 
-Split by device on the schematic at 85 C (``noise_contrib``), the four load devices give 59 % of
-the detector's noise power at its first-stage output, half of it thermal and a third of it
+Split by device on the schematic at 85 C (``signoff sim signoff/design_checks.toml noise_contrib
+--corner tt --at temp=85 --schematic``), the four load devices give 59 % of
+the detector's noise power at its first-stage output, two thirds of it thermal and a third of it
 flicker, and the input pair 25 %. To bring the total within 250 uV with the sampled and ramp
 terms as they are, the detector's term must fall to about 190 uV, a factor of 2.5 in noise power.
 Raising a1 times the first-stage load by that factor at the same gm1 stretches the first stage's

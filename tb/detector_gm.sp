@@ -1,16 +1,5 @@
 Frolt detector input-pair transconductance at the trip point, on the schematic
-.include $ROOT/tb/frolt_trim.spice
-
-* supplies, threshold and bias current into the detector's diode
-VDDZ vddz 0 {vdd}
-VHALF half 0 {vdd/2}
-VCT vct 0 {vct_20msps}
-IBZ ibz 0 20u
-VPD pd 0 0
-
-* input at the trip point
-VIN vx 0 DC {vct_20msps}
-XZCD vddz 0 vx vct stop ibz pd frolt_zcd
+.include $ROOT/tb/frolt_detector_op.spice
 
 .control
 set num_threads=1

@@ -1,18 +1,7 @@
 Frolt detector first-stage gain and pole at the trip point
 * The first stage's gain a1 and its pole give a1 times the first-stage load as gm1 / (2 pi f_pole);
 * gm1 of the input pair comes from tb/detector_gm.sp on the schematic, since extraction renames the devices.
-.include $ROOT/tb/frolt_trim.spice
-
-* supplies, threshold and bias current into the detector's diode
-VDDZ vddz 0 {vdd}
-VHALF half 0 {vdd/2}
-VCT vct 0 {vct_20msps}
-IBZ ibz 0 20u
-VPD pd 0 0
-
-* input at the trip point, with the AC drive
-VIN vx 0 DC {vct_20msps} AC 1
-XZCD vddz 0 vx vct stop ibz pd frolt_zcd
+.include $ROOT/tb/frolt_detector_op.spice
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ The stage is single-ended. Input and residue swing 0.35 V to 1.15 V about VCM = 
 | `cells/` | One hand-written SPICE subcircuit a file: `frolt_cap_pair`, `frolt_sampling_network`, `frolt_ramp_source`, `frolt_reset_switch`, `frolt_zcd`, `frolt_strongarm`, `frolt_sub_adc` and the top level `frolt_stage` |
 | `layout/` | One Magic script for each drawn block (`frolt_cap_pair`, `frolt_zcd`, `frolt_ramp_source`) and `render_layout.py`, which draws the pictures in `doc/` |
 | `rtl/` | `frolt_sequencer.sv` and the one-vector wrapper that d_cosim loads |
-| `tb/` | ngspice testbenches: the stage benches on the shared `frolt_testbench.spice`, one bench for each drawn block, the block checks, the loading stage, the d_cosim wrapper, the VCT trim values and the sequencer testbench |
+| `tb/` | ngspice testbenches: the stage benches on the shared `frolt_testbench.spice`, the noise benches on `frolt_noise_testbench.spice`, the detector checks on `frolt_detector_op.spice`, one bench for each drawn block, the block checks, the loading stage, the d_cosim wrapper, the VCT trim values and the sequencer testbench |
 | `frolt/` | Python measurement code: gain fit, residues at the sampling edges, wake-up time, power, power-down current, the noise estimate and the bootstrap stress |
 | `tests/` | pytest with known answers (`tests/cases/` holds hand-written inputs) and the planted faults in `tests/faults/` |
 | `signoff/` | `frolt.toml` for the stage, one analog configuration for each drawn block, the copies of the locked limits, `design_checks.toml` and `cap_pair_checks.toml` for the block checks outside sign-off, `crossed_corners.toml` with the corners that cross the specification's ranges, and `pending` |
@@ -68,7 +68,7 @@ No stability or start-up bench applies to this stage. There is no linear feedbac
 
 ## Results
 
-The figures below come from `signoff sim` runs of the stage's benches (`signoff/design_checks.toml`, which includes `signoff/frolt.toml`) and of each drawn block's configuration, with VCT at 0.689 V. The ramp source, the detector and the capacitor pair are simulated from their extracted layouts (capacitance only) in every bench. The sampling network, the reset switch, the sub-ADC and its comparators are simulated from their schematics. The last line of `signoff run` decides what is signed off, and `signoff/pending` lists every row that is not met or not built. The margin is the distance from the worst figure to the limit, as a share of the limit.
+The figures below come from the last clean-clone `.ci/run` (`make check`, which runs `signoff run` on `signoff/frolt.toml` and on each drawn block's configuration; each leaves its figures in `build/signoff/NAME/spec/values.csv`), with VCT at 0.689 V. The ramp source, the detector and the capacitor pair are simulated from their extracted layouts (capacitance only) in every bench. The sampling network, the reset switch, the sub-ADC and its comparators are simulated from their schematics, so signoff reports the stage's rows as "on the schematic". The last line of `signoff run` decides what is signed off, and `signoff/pending` lists every row that is not met or not built. The margin is the distance from the worst figure to the limit, as a share of the limit.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Margin | State |
 |---|---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The figures below come from `signoff sim` runs of the stage's benches (`signoff/
 | Stretch: gain error at 40 MS/s (`transfer_40msps`) | ±0.4 % | run fails | | | | | printed only |
 | Stretch: power-down current (`powerdown`) | ≤ 0.2 uA | | | | 1.06 | | printed only |
 
-The commands were `signoff sim signoff/design_checks.toml BENCH --corner CORNER` for the stage rows (the noise row at 85 C), and `signoff sim signoff/frolt_BLOCK.toml BENCH --corner CORNER` for the three drawn blocks. With every residue near the top of the range the stage draws 0.778 mW at tt (`power_top`), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt: its lowest in-range conversion (VIN 0.37 V) stays at reset, with VCT at 0.662 V. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +23.3 mV and the detector delay within 1.38 ns.
+The gain error, wake-up, power and detector delay rows are met with less than the 30 % margin aimed for: the detector's delay and power were traded against each other within their limits (`doc/failures.rst`), and the wake-up figure is set by the sequencer's 17-tick wake count. With every residue near the top of the range the stage draws 0.778 mW at tt (`signoff sim signoff/design_checks.toml power_top --corner tt`), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt: its lowest in-range conversion (VIN 0.37 V) stays at reset, with VCT at 0.662 V. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +23.3 mV and the detector delay within 1.38 ns.
 
 ## Use
 
