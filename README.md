@@ -121,4 +121,4 @@ Each bench was timed alone at tt on an otherwise idle machine, as one single-thr
 | `ramp_source` (`frolt_ramp_source`) | 121 |
 | `cap_pair` (`frolt_cap_pair`) | 6 |
 
-A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` with an empty HOME took 30.5 minutes on eight cores (1830 s: tests 13 s, the stage's rows 1404 s, its faults 104 s, the three drawn blocks about 4 minutes), half a minute over the 30-minute aim. The 40 MS/s stretch runs and the 30 mismatch samples take the largest shares.
+A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` with an empty HOME and `../shared` beside the clone took 29.3 minutes on eight cores (1756 s: tests 14 s, the stage's rows 1340 s, its faults 159 s, the three drawn blocks about 4 minutes), within the 30-minute aim; every configuration's lock check passed. The 40 MS/s stretch runs and the 30 mismatch samples take the largest shares.
