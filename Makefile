@@ -11,6 +11,7 @@ all: stage
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # Run the stage at the typical corner and print its figures
 stage: rtl

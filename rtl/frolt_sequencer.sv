@@ -29,6 +29,8 @@ module frolt_sequencer (
     logic [4:0] tick;
     logic       next_running;
     logic [4:0] next_tick;
+    logic       latch1_due;
+    logic       latch2_due;
 
     // Hold in power-down and reset
     assign hold_n = rst_n & ~pd;
@@ -63,14 +65,19 @@ module frolt_sequencer (
             running <= 1'b0;
             tick <= 5'd0;
         end else begin
-            if (released && wake_count != 5'd0)
+            // The count wraps once, as the frames start, and is not read after.
+            // Leaving out a zero test keeps its path short at the slow corner.
+            if (released && !running)
                 wake_count <= wake_count - 5'd1;
             running <= next_running;
             tick <= next_tick;
         end
     end
 
-    // Phases, registered from the next tick
+    // Phases and strobes for the next tick, decoded from the present one so
+    // that the next-tick logic stays off these paths at the slow corner. Each
+    // range sits one tick before the phase table's, since a running frame's
+    // next tick is the present one plus one.
     always_ff @(posedge clk or negedge hold_n) begin
         if (!hold_n) begin
             phi1 <= 1'b0;
@@ -79,26 +86,31 @@ module frolt_sequencer (
             phi2e <= 1'b0;
             reset_out <= 1'b0;
             ramp_en <= 1'b0;
+            latch1_due <= 1'b0;
+            latch2_due <= 1'b0;
         end else begin
-            phi1 <= next_running && next_tick >= 5'd1 && next_tick <= 5'd9;
-            phi1e <= next_running && next_tick >= 5'd1 && next_tick <= 5'd8;
-            phi2 <= next_running && next_tick >= 5'd11;
-            phi2e <= next_running && next_tick >= 5'd11 && next_tick <= 5'd18;
-            reset_out <= next_running && next_tick == 5'd11;
-            ramp_en <= next_running && next_tick >= 5'd12 && next_tick <= 5'd18;
+            phi1 <= running && tick <= 5'd8;
+            phi1e <= running && tick <= 5'd7;
+            phi2 <= running && tick >= 5'd10 && tick <= 5'd18;
+            phi2e <= running && tick >= 5'd10 && tick <= 5'd17;
+            reset_out <= running && tick == 5'd10;
+            ramp_en <= running && tick >= 5'd11 && tick <= 5'd17;
+            latch1_due <= running && (tick == 5'd8 || tick == 5'd9);
+            latch2_due <= running && tick >= 5'd18;
         end
     end
 
     // Strobes on the falling edge, half a tick after each sampling edge.
-    // LATCH2 rises only at tick 19, so the first frame after a wake gets no
-    // short strobe in tick 0.
+    // They are decoded on the rising edge before, so the half-tick path holds
+    // no logic. LATCH2 needs a running tick 19 before it, so the first frame
+    // after a wake gets no short strobe in tick 0.
     always_ff @(negedge clk or negedge hold_n) begin
         if (!hold_n) begin
             latch1 <= 1'b0;
             latch2 <= 1'b0;
         end else begin
-            latch1 <= running && (tick == 5'd9 || tick == 5'd10);
-            latch2 <= running && (tick == LAST_TICK || (tick == 5'd0 && latch2));
+            latch1 <= latch1_due;
+            latch2 <= latch2_due;
         end
     end
 
