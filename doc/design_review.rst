@@ -62,7 +62,7 @@ ramp source, detector and capacitor pair; the rest of the stage is simulated fro
        0.15 pp.
      - Serious
      - The model takes every stage-level term from block simulations at the same corner.
-     - Not built yet: the model and its agreement row stand in ``signoff/pending``.
+     - Model agreement row at tt, ss_cold and ss_hot (``doc/model.rst``).
    * - R6
      - Reading the residue at the VOUT node misreads the gain, because the next stage's network
        lags VOUT during the ramp.
@@ -244,9 +244,15 @@ Review of the faster detector and the delayed reset release
        output resistance each make it negative, so an unidentified term of about +0.5 % sits in
        it, which a model built from the planned terms would miss by 0.4 pp to 0.6 pp.
      - Serious
-     - Not fixed yet. The model agreement row is pending, and the term must be found with the
-       model.
-     - Model agreement row, pending.
+     - Found with the model. The detector kicks VCT when VX steps down at the start of the
+       transfer, and VCT has recovered less at the early crossings of low residues (0.93 mV above
+       its value at a ramp time of 2.9 ns, 1.47 mV at 11.8 ns at tt), which with the feedback
+       gate's drop moves the trip by 1.9 mV over the range, +0.25 pp. The ramp source delivers
+       more charge after STOP the longer it has until the sample (35.2 fC to 36.0 fC), +0.13 pp.
+       The model measures both on the blocks and agrees with the transistors within 0.06 pp
+       (``doc/model.rst``). The circuit is not changed; the datasheet gives the VCT drive that
+       the figures hold for.
+     - Model agreement row at tt, ss_cold and ss_hot.
    * - E3
      - Gain error +0.39 % at ff_hot has no margin, and ss_hot was not shown; ff at 1.7 V and
        85 C may cross the limit.
@@ -282,8 +288,9 @@ Review of the faster detector and the delayed reset release
        35 mV/ns to 42 mV/ns.
      - Minor
      - The locked row stays as written. The noise bench measures the delay on the stage's own
-       ramp (1.41 ns at tt and 85 C), and the model must take it from there.
-     - Noise bench (``detector_delay_ns``); model, pending.
+       ramp (1.41 ns at tt and 85 C), and the model takes it from held conversions on the
+       stage's own slope (1.37 ns at tt, 1.55 ns at ss_cold, 1.58 ns at ss_hot, to STOP).
+     - Noise bench (``detector_delay_ns``); ``td_N_ns`` of the model benches.
    * - E8
      - Mismatch is about 10 mV sigma at the residue against the plan's 2 mV at VX, and the
        offset margin is thin at ss, -20 C with R and C low.

@@ -38,8 +38,8 @@ class MeasureError(Exception):
 
 # Reading
 
-def read_table(path, columns):
-    """Header of names starting with time, then one row of numbers per time step."""
+def read_table(path, columns, scale="time"):
+    """Header of names starting with the scale (time), then one row of numbers per step."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -57,8 +57,8 @@ def read_table(path, columns):
 
     lines = text.splitlines()
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: the header does not start with time")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path}: the header does not start with {scale}")
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: repeated column names")
     missing = [name for name in columns if name not in names]
@@ -94,9 +94,9 @@ def read_table(path, columns):
 
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     if time[-1] <= time[0]:
-        raise MeasureError(f"{path}: time does not advance")
+        raise MeasureError(f"{path}: {scale} does not advance")
     return time, {name: data[:, i] for i, name in enumerate(names)}
 
 

@@ -19,7 +19,21 @@ CCT vct 0 2p
 VHI hi 0 {vdd}
 VLO lo 0 0
 VHALF half 0 {vdd/2}
-VEN2 en2 0 PWL(0 0 3n 0 3.1n {vdd})
+
+* phases of the charge-transfer network, D = 0
+* They sit at their phi2 levels for the operating point and, by default, for a transient too. A
+* bench that runs a conversion sets phase_low to 0: the phases then start open, phi1 and phi1e
+* sample v_sample from t_phi1, and phi2 rises at t_phi2. A boot switch closed from the operating
+* point has no boosted gate and opens above mid-range, the more so at ss_cold.
+.param phase_low={vdd} t_phi1=3n t_phi2=12n tick=2.5n v_sample=0.75
+VPH1 ph1 0 DC 0 PWL(0 0 {t_phi1} 0 {t_phi1 + 0.1n} {vdd - phase_low}
++ {t_phi2 - tick} {vdd - phase_low} {t_phi2 - tick + 0.1n} 0)
+VPH1E ph1e 0 DC 0 PWL(0 0 {t_phi1} 0 {t_phi1 + 0.1n} {vdd - phase_low}
++ {t_phi2 - 2*tick} {vdd - phase_low} {t_phi2 - 2*tick + 0.1n} 0)
+VPH2 ph2 0 DC {vdd} PWL(0 {phase_low} {t_phi2} {phase_low} {t_phi2 + 0.1n} {vdd})
+VPH2E ph2e 0 DC {vdd} PWL(0 {phase_low} {t_phi2} {phase_low} {t_phi2 + 0.1n} {vdd}
++ {t_phi2 + 8*tick} {vdd} {t_phi2 + 8*tick + 0.1n} {phase_low})
+VSAMPLE vin 0 {v_sample}
 
 * reference currents, drawn by kit NMOS mirrors
 IBIAS vdd ibias 20u
@@ -27,26 +41,25 @@ XBD ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58
 XBS iref ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XBS2 iref2 ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* ramp source running into a held output
+* ramp source running into the output that the bench holds with VHOLD
 * Its STOP input is held low so that the current flows to OUT at the operating point.
 XRAMP vdd 0 iref vout hi lo lo ibz lo frolt_ramp_source
-VHOLD vout 0 DC 0.75 AC 1 PWL(0 0.75 1n 0.55 5n 0.55 11n 1.15)
 HSENSE sense 0 VHOLD 1
 
 * switched-capacitor network in the charge-transfer phase
-XSN vdd 0 vcm vx b1 b2 vout vcm vrefp vrefn lo lo hi lo hi lo frolt_sampling_network
+XSN vdd 0 vin vx b1 b2 vout vcm vrefp vrefn ph1 ph1e ph2 lo ph2 lo frolt_sampling_network
 XCP vx b1 b2 frolt_cap_pair
 XZCD vdd 0 vx vct stop ibz lo frolt_zcd
 RBIAS vx vxbias 1e9 noisy=0
 VXB vxbias 0 DC 0.7 AC 1
 
-* second ramp source: only its run logic is timed, driven by the detector
+* second ramp source: only its run logic is timed, driven by the detector, enabled by the bench's en2
 XLOGIC vdd 0 iref2 vout2 en2 lo stop ibz2 lo frolt_ramp_source
 VHOLD2 vout2 0 0.75
 XLB ibz2 ibz2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * loading stage tracking the output
-XLOAD vdd 0 vout vrefp vrefn vcm hi hi lo lo lo load_b1 load_b2 load_vx load_d1 load_d0 frolt_load_stage
+XLOAD vdd 0 vout vrefp vrefn vcm ph2 ph2e ph1 lo lo load_b1 load_b2 load_vx load_d1 load_d0 frolt_load_stage
 
 * sampling capacitance, measured alone
 XCM vxm b1m b1m frolt_cap_pair

@@ -1,6 +1,10 @@
 Frolt detector noise by device
 .include $ROOT/tb/frolt_noise_testbench.spice
 
+* held output and ramp enable
+VHOLD vout 0 DC 0.75 AC 1 PWL(0 0.75 1n 0.55 5n 0.55 11n 1.15)
+VEN2 en2 0 PWL(0 0 3n 0 3.1n {vdd})
+
 .control
 set num_threads=1
 dc VXB 0.5 0.9 0.0005

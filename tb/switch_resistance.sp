@@ -182,9 +182,17 @@ let feedback_to_input_ratio_0v35 = ratio[0]
 let feedback_to_input_ratio_0v75 = ratio[8]
 let feedback_to_input_ratio_1v15 = ratio[16]
 let top_plate_gate_ohm = -1m/i(VXI)[floor(447.5n/grid)]
+let input_gate_ohm_0v35 = rin[0]
+let input_gate_ohm_0v75 = rin[8]
+let input_gate_ohm_1v15 = rin[16]
+let feedback_gate_ohm_0v35 = rfb[0]
+let feedback_gate_ohm_0v75 = rfb[8]
+let feedback_gate_ohm_1v15 = rfb[16]
 print input_gate_ohm_min input_gate_ohm_max feedback_gate_ohm_min feedback_gate_ohm_max
 print feedback_to_input_ratio_min feedback_to_input_ratio_max
 print feedback_to_input_ratio_0v35 feedback_to_input_ratio_0v75 feedback_to_input_ratio_1v15 top_plate_gate_ohm
+print input_gate_ohm_0v35 input_gate_ohm_0v75 input_gate_ohm_1v15
+print feedback_gate_ohm_0v35 feedback_gate_ohm_0v75 feedback_gate_ohm_1v15
 
 * DAC paths
 let sample = floor(447.5n/grid)
