@@ -12,6 +12,7 @@ all: stage
 include mk/rtl.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/datasheet.mk
 include mk/model.mk
 
 # Run the stage at the typical corner and print its figures
