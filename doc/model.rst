@@ -81,7 +81,9 @@ figure.
      - ``noise_uv`` and its three terms
 
 The held conversions also print the threshold pin's own shift at each crossing
-(``vct_shift_N_mv``), which is part of dVc.
+(``vct_shift_N_mv``), which is part of dVc. The transients take steps of at most 10 ps. Halved
+to 5 ps at tt, the model's gain error moved by 0.0007 pp, under a tenth of the agreement row's
+margin.
 
 Agreement with the transistors
 ------------------------------

@@ -215,9 +215,17 @@ def ordered(x, y):
 
 
 def extract(run):
-    """Simulate the blocks at this corner; return the stage parameters and the figures to print."""
-    simulate("stage_model", PARAMETER_DECK, run)
-    switches = printed_figures(simulate("switch_resistance", SWITCH_DECK, run), SWITCH_FIGURES)
+    """Simulate the blocks at this corner; return the stage parameters and the figures to print.
+
+    The two decks run side by side, each on one thread.
+    """
+    job = launch("switch_resistance", SWITCH_DECK, run)
+    try:
+        simulate("stage_model", PARAMETER_DECK, run)
+    except MeasureError:
+        job[0].kill()
+        raise
+    switches = printed_figures(finish(job), SWITCH_FIGURES)
     return from_folder(run.folder, switches, run.vdd, run.temperature)
 
 

@@ -71,7 +71,7 @@ setplot previous
 wrdata stage_noise_ramp.dat onoise_spectrum
 
 * reset switch opening after RST falls
-tran 5p 6n
+tran 10p 6n
 meas tran rst_fall when v(rstq)=v(half) fall=1
 meas tran gate_fall when v(xrsq.gate)=v(half) fall=1
 let release = gate_fall - rst_fall
@@ -90,7 +90,7 @@ alterparam v_flat = 1.25
 reset
 alter VXB dc=0.75
 save v(vx) v(vout) i(VHOLD)
-tran 5p 32n
+tran 10p 32n
 meas tran ramp_mid find i(VHOLD) when v(vout)=0.75 rise=1
 let co_mid = ($current_v - ramp_mid)/$ramp_slope
 set co_v = $&co_mid
@@ -120,7 +120,7 @@ foreach target 0.40 0.62 0.85 1.12
   alter VXB dc=0.75
   alter VHOLD2 dc=$target
   save v(vx) v(vct) v(stop) v(xlogic.steerb) i(VHOLD2) v(vout) v(half)
-  tran 5p 33n
+  tran 10p 33n
   let stopped_current = i(VHOLD2)
   wrdata stage_conversion_$target v(vx) v(vct) v(stop) v(xlogic.steerb) stopped_current v(vout)
 end
