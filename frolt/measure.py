@@ -100,6 +100,25 @@ def read_table(path, columns, scale="time"):
     return time, {name: data[:, i] for i, name in enumerate(names)}
 
 
+def read_pairs(path):
+    """Lines of 'name value', blank lines skipped."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasureError(f"{path}: line {number} is garbled: {line!r}")
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number}, {fields[0]} holds {fields[1]!r}, not a number") from None
+    return values
+
+
 def crossings(time, values, level, falling):
     """Instants where the samples pass level, interpolated linearly."""
     above = values >= level

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from frolt.measure import MeasureError
+from frolt.measure import MeasureError, read_pairs
 
 BOLTZMANN = 1.380649e-23
 PARAMETERS = ("a1", "beta", "co", "cs", "td")
@@ -13,20 +13,7 @@ PARAMETERS = ("a1", "beta", "co", "cs", "td")
 
 def read_parameters(path):
     """Lines of 'name value'; every name in PARAMETERS must be a positive number."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise MeasureError(f"{path}: line {number} is garbled: {line!r}")
-        try:
-            values[fields[0]] = float(fields[1])
-        except ValueError:
-            raise MeasureError(f"{path}: line {number}, {fields[0]} holds {fields[1]!r}, not a number") from None
+    values = read_pairs(path)
     for name in PARAMETERS:
         if name not in values:
             raise MeasureError(f"{path}: no value for {name}")

@@ -97,26 +97,6 @@ def printed_figures(text, names):
     return values
 
 
-def read_pairs(path):
-    """Lines of 'name value' after a header 'name value'."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != ["name", "value"]:
-        raise MeasureError(f"{path}: the header is not 'name value'")
-    values = {}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != 2:
-            raise MeasureError(f"{path}: line {number} is garbled: {line!r}")
-        try:
-            values[fields[0]] = float(fields[1])
-        except ValueError:
-            raise MeasureError(f"{path}: line {number}, {fields[0]} holds {fields[1]!r}, not a number") from None
-    return values
-
-
 # Held conversions
 
 def held_conversion(path, vdd, vct, target):
@@ -231,7 +211,7 @@ def extract(run):
 
 def from_folder(folder, switches, vdd, temperature):
     """Stage parameters from the parameter deck's files and the switch deck's figures."""
-    values = read_pairs(folder / "stage_parameters.dat")
+    values = measure.read_pairs(folder / "stage_parameters.dat")
     for name in ("trip", "a1", "vct", "c1", "c2", "co", "release", "slope"):
         if name not in values or not math.isfinite(values[name]):
             raise MeasureError(f"stage_parameters.dat holds no {name}")

@@ -99,8 +99,7 @@ set slope_v = $&slope_mid
 let held_current = i(VHOLD)
 wrdata stage_ramp v(vout) v(vx) held_current
 
-echo "name value" > stage_parameters.dat
-echo "trip $trip_v" >> stage_parameters.dat
+echo "trip $trip_v" > stage_parameters.dat
 echo "a1 $a1_v" >> stage_parameters.dat
 echo "vct $vct_v" >> stage_parameters.dat
 echo "c1 $c1_v" >> stage_parameters.dat

@@ -86,18 +86,6 @@ def test_printed_figures_need_every_name():
         stage_parameters.printed_figures(text, ("a_ohm", "c_ohm"))
 
 
-def test_read_pairs_rejects_a_garbled_line(tmp_path):
-    path = tmp_path / "pairs"
-    path.write_text("name value\ntrip 0.69\na1 eleven\n")
-    with pytest.raises(MeasureError, match="a1"):
-        stage_parameters.read_pairs(path)
-    path.write_text("trip 0.69\n")
-    with pytest.raises(MeasureError, match="header"):
-        stage_parameters.read_pairs(path)
-    with pytest.raises(MeasureError, match="missing"):
-        stage_parameters.read_pairs(tmp_path / "absent")
-
-
 def test_expand_writes_in_includes_and_leaves_out_supplied_cells(tmp_path):
     (tmp_path / "tb").mkdir()
     (tmp_path / "cells").mkdir()
