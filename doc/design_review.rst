@@ -313,3 +313,52 @@ Review of the faster detector and the delayed reset release
      - At ss_cold the output resistance is at least 6.19 Mohm up to 1.2 V, and the output
        capacitance grows by 8.85 fF from 0.35 V to 1.15 V.
      - ``signoff sim signoff/frolt_ramp_source.toml ramp_source --corner ss_cold``.
+
+Review of the stage model
+-------------------------
+
+The stage model, its block runs and the pipeline were reviewed against the specification, the
+plan and the design-equations paper by rebuilding the model from the figures of a clean-clone
+CI run. The digital correction, the flash, the tone, the noise referral, the DAC-path and
+redistribution terms and the tables' extrapolation were found right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Co(Vo) was read on a ramp along which VX runs from 0.90 V to 1.22 V, where the detector's
+       input capacitance differs from that at the crossings: dVX/dVo rose from 0.388 to 0.403
+       against 0.377 before the crossings at tt, so 3.3 fF of the feedback branch's share entered
+       the table as a change with the output. Corrected, the model's gain error at ss_hot fell
+       from +0.116 % to +0.015 %.
+     - Serious
+     - Each level of the table is moved to the crossings' β by adding C2·(dVX/dVo - β). At tt
+       the output capacitance now grows by 7.4 fF over the range, not 4.1 fF.
+     - Model agreement row; ``co_change_ff``.
+   * - F2
+     - The charge after STOP was read on a ramp source enabled one tick after phi2 with its
+       reset input low, while the stage steers its source from the reset tick. The copy's
+       current was still rising at the held stops (52.2 uA 3 ns after its enable, 61.9 uA after
+       13 ns), and the charge over the current stayed at 0.58 ns, so the table's rise came from
+       the copy's start and not from a settling after STOP. The stage's own start was left out.
+     - Serious
+     - The timed ramp source now gets the reset tick at phi2 and its enable at the next tick, as
+       in the stage. The model takes the source's start g(t) from it: 97.5 % of the settled
+       current at the release at tt, 95.8 % at ss_cold. The charge after STOP at tt now rises
+       from 35.56 fC to 35.96 fC over the range.
+     - Model agreement row; ``startup_0ns``, ``stop_charge_N_fc``.
+   * - F3
+     - The DAC levels are taken as exactly 1.15 V, 0.75 V and 0.35 V, while the sub-ADC's ladder
+       pulls the bench's references about 0.8 mV toward VCM. The transistors' K - VREF·G/2 is
+       -0.75 mV at tt against -0.01 mV for the model.
+     - Minor
+     - Not changed. The gain fit takes K apart, so the agreement row does not see it, and the
+       pipeline's SNDR moves by 0.15 dB or less. The model's residues are read as a gain and
+       an offset only.
+     - ``model_offset_mv`` and ``transistor_offset_mv`` of the agreement bench.

@@ -686,9 +686,11 @@ def spectrum_plot(plt, folders, values):
     for axis, (corner, folder) in zip(axes.flat, folders.items()):
         frequency, power = read_spectrum(folder / "spectrum.dat")
         progress(f"pipeline {corner}: {len(frequency)} bins in {shown(folder / 'spectrum.dat')}")
-        # Draw without antialiasing, because a noise floor of blended pixels more than doubles the PNG
-        axis.plot([item / 1e6 for item in frequency], power, color=colour(folders, corner), linewidth=0.5,
-                  antialiased=False)
+        # Leave out DC, which the bench removes with the record's mean. Draw without antialiasing,
+        # because a noise floor of blended pixels more than doubles the PNG.
+        shown_bins = [index for index, item in enumerate(frequency) if item > 0]
+        axis.plot([frequency[index] / 1e6 for index in shown_bins], [power[index] for index in shown_bins],
+                  color=colour(folders, corner), linewidth=0.5, antialiased=False)
         figures = [value.value for value in values if value.corner == corner]
         axis.set_title(f"{corner}, SNDR {formatted(min(figures))} dB" if figures else f"{corner}, SNDR not measured")
     for axis in axes.flat[len(folders):]:

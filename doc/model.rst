@@ -21,8 +21,10 @@ A conversion with code D and input VIN goes through these steps.
    feedback gate's drop. The last term is the extra drop of the selected DAC path, with s the
    ramp's slope.
 3. The ramp follows equation 3 with the output capacitance against the output,
-   Co(Vo)·dVo/dt = I0 - Vo/Ro, from the reset switch's release. Tc is the time at which it
-   reaches Vc (equation 5).
+   Co(Vo)·dVo/dt = g(t)·(I0 - Vo/Ro), from the reset switch's release. g(t) is the ramp
+   source's own start: it is steered to the output from the reset tick on, and its current is
+   still rising when the output is let go. Tc is the time at which the ramp reaches Vc
+   (equation 5).
 4. The current runs on for the detector's delay Td, so the output stops at Vo(Tc + Td)
    (equations 4 and 7).
 5. After STOP the ramp source still delivers a charge Q(Tc) up to the residue sample. The
@@ -58,9 +60,15 @@ figure.
    * - I0, Ro
      - DC sweep of the held output from 0.2 V to 1.3 V, a line through 0.3 V to 1.2 V
      - ``i0_ua``, ``ro_mohm``
+   * - g(t)
+     - The timed ramp source's current, steered from the reset tick as in the stage, as a share
+       of its value just before the stop, in the held conversion with the longest run
+     - ``startup_0ns``, ``startup_3ns``
    * - Co(Vo)
      - A ramp of the held output that never crosses, with the phases running, at 0.35 V to
-       1.15 V: the ramp source's current less the held source's, over the slope
+       1.15 V: the ramp source's current less the held source's, over the slope. VX runs far
+       above VCT on this ramp, so the feedback branch's share is moved to the β of the
+       crossings by adding C2·(dVX/dVo - β)
      - ``co_ff`` (at 0.75 V), ``co_change_ff``
    * - dVc(Tc), Td, Q(Tc)
      - Four held conversions at D = 0 with targets of 0.40 V to 1.12 V, ramped at the slope
@@ -90,7 +98,7 @@ Agreement with the transistors
 
 The ``model_agreement`` bench runs ``tb/transfer.sp`` on the transistors beside the block runs,
 converts the same eleven inputs with the model, and fits both with the transfer bench's fit.
-``signoff sim signoff/frolt.toml model_agreement`` gave:
+The clean-clone ``.ci/run`` of commit 3869864 on 2026-12-21 gave:
 
 .. list-table::
    :header-rows: 1
@@ -101,32 +109,33 @@ converts the same eleven inputs with the model, and fits both with the transfer 
      - Difference
    * - tt
      - +0.251 %
-     - +0.308 %
-     - +0.057 pp
+     - +0.309 %
+     - +0.058 pp
    * - ss_cold
      - +0.204 %
-     - +0.217 %
-     - +0.012 pp
+     - +0.218 %
+     - +0.014 pp
    * - ss_hot
      - +0.072 %
-     - +0.115 %
-     - +0.043 pp
+     - +0.116 %
+     - +0.044 pp
 
 The residues of the model sit 4 mV to 10 mV below the transistors'. The model leaves out the
 next stage's injection when its top plate opens at the sample, about +10 mV at tt in the
 transfer bench's run, and the clock feedthrough of the phases after the crossing, which are
 offsets and do not enter the gain.
 
-The positive gain error has two terms that grow with the ramp time, so with the residue. The
-detector kicks the threshold pin when VX steps down at the start of the transfer, and VCT has
-not recovered through its 1 kohm and 2 pF when the early crossings come: at tt it sits 0.93 mV
-above its value at a ramp time of 2.9 ns and 1.47 mV above at 11.8 ns, 1.4 mV at the output
-over the range. With the feedback gate's drop, the trip moves by 1.9 mV over the range, which
-is +0.25 pp of gain. The ramp source also delivers more charge after STOP the longer the stop
-precedes the sample, 35.2 fC to 36.0 fC at tt, as its tied-off cascode node settles, which is
-+0.13 pp. Co(Vo), Ro and the gates' drops after the stop give -0.07 pp together, of which
-equation 12 alone is -0.01 pp. These figures come from the model at tt with one term held flat
-at a time.
+The positive gain error comes from terms that grow with the ramp time, so with the residue.
+The detector kicks the threshold pin when VX steps down at the start of the transfer, and VCT
+has not recovered through its 1 kohm and 2 pF when the early crossings come: at tt it sits
+0.93 mV above its value at a ramp time of 2.9 ns and 1.47 mV above at 11.8 ns, 1.4 mV at the
+output over the range. With the feedback gate's drop, the trip moves by 1.9 mV over the range,
++0.25 pp of gain. The ramp source's current is still 2.5 % short of its settled value when the
+output is let go at tt, so the early ramps are slower and overshoot less, +0.10 pp. The charge
+after STOP grows with the current at the stop, +0.07 pp. The output capacitance grows by
+7.4 fF from 0.35 V to 1.15 V, -0.11 pp, and Ro with equation 12 gives -0.01 pp. These figures
+come from the model at tt on the ``model_agreement`` bench's block runs of the model's final
+form, each with one term held flat.
 
 Pipeline
 --------
@@ -136,7 +145,7 @@ digital correction into 9 bits over 0.35 V to 1.15 V. The ``pipeline`` bench con
 -1 dBFS tone of 409 cycles in 4096 points at 20 MS/s (1.997 MHz) with noise from a fixed seed,
 and prints the SNDR, SFDR and ENOB (``frolt/spectrum.py``), the chain's offset referred to the
 input and the room left to the ends of the code range. It writes the spectrum to
-``spectrum.dat`` in its run folder. ``signoff sim signoff/frolt.toml pipeline`` gave:
+``spectrum.dat`` in its run folder. The same run gave:
 
 .. list-table::
    :header-rows: 1
@@ -149,34 +158,34 @@ input and the room left to the ends of the code range. It writes the spectrum to
      - Room
      - Noise per stage
    * - tt
-     - 51.55 dB
-     - 62.2 dB
+     - 51.54 dB
+     - 62.4 dB
      - 8.27
      - -5.8 mV
      - 37.3 mV
      - 320 uV
    * - ss_cold
      - 52.13 dB
-     - 62.6 dB
+     - 62.7 dB
      - 8.37
      - -5.1 mV
      - 38.0 mV
      - 290 uV
    * - ss_hot
-     - 51.92 dB
+     - 51.91 dB
      - 62.2 dB
      - 8.33
      - +3.3 mV
      - 39.9 mV
      - 319 uV
    * - ff_hot
-     - 50.69 dB
-     - 60.7 dB
+     - 50.68 dB
+     - 60.6 dB
      - 8.13
      - -5.8 mV
-     - 37.0 mV
+     - 37.1 mV
      - 392 uV
 
-Without noise the chain reaches 53.3 dB at tt, held down by the harmonics of the gain error
+With the noise term left out, the tt parameters of that run give 53.3 dB, held down by the harmonics of the gain error
 that all seven stages share (SFDR 62.6 dB), so the detector's noise costs the rest. ff_hot, with
 the highest noise and the smallest capacitors, leaves 0.7 dB.

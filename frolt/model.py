@@ -43,6 +43,7 @@ class StageParameters:
     beta: float                   # C2 / (C1 + C2 + Cx) seen from VX
     i0: float                     # ramp current at Vo = 0, equation 3
     ro: float                     # ramp source output resistance
+    startup: Table                # ramp current as a share of its settled value, against time from the release
     co: Table                     # output capacitance against Vo
     crossing: Table               # Vo at the detector's trip less the target, D = 0, against ramp time
     td: Table                     # crossing to STOP, against ramp time at the crossing
@@ -67,20 +68,33 @@ class StageParameters:
 
 
 class Ramp:
-    """Co(Vo)·dVo/dt = I0 − Vo/Ro from Vo = 0, equations 3 and 4 with Co against Vo."""
+    """Co(Vo)·dVo/dt = g(t)·(I0 − Vo/Ro) from Vo = 0, equations 3 and 4 with Co against Vo.
 
-    def __init__(self, parameters, points=1201):
+    g(t) is the ramp source's own start: it is steered to the output from the reset tick on,
+    and its current is still rising when the reset switch lets the output go.
+    """
+
+    def __init__(self, parameters, step=2e-12, span=20e-9):
         self.parameters = parameters
-        top = min(0.98 * parameters.i0 * parameters.ro, 1.6)
-        self.vo = np.linspace(0.0, top, points)
-        rate = parameters.co(self.vo) / self.current(self.vo)
-        self.time = np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(self.vo))))
+        self.time = np.arange(0.0, span + step, step)
+        share = parameters.startup(self.time)
+        self.vo = np.zeros_like(self.time)
+        vo = 0.0
+        for index in range(1, len(self.time)):
+            middle = 0.5 * (share[index - 1] + share[index])
+            rate = middle * self.current(vo) / parameters.co(vo)
+            half = vo + rate * step / 2
+            vo += middle * self.current(half) / parameters.co(half) * step
+            self.vo[index] = vo
+        if np.any(np.diff(self.vo) <= 0):
+            raise MeasureError("the modelled ramp stops rising before the end of the window")
 
     def current(self, vo):
         return self.parameters.i0 - vo / self.parameters.ro
 
     def slope(self, vo):
-        return self.current(vo) / self.parameters.co(vo)
+        """dVo/dt where the ramp passes Vo."""
+        return np.interp(vo, self.vo[1:], np.diff(self.vo) / np.diff(self.time))
 
     def time_to(self, vo):
         """T(Vo), equation 5 with Co against Vo."""

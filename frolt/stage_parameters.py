@@ -15,6 +15,8 @@ from frolt.model import TICK, StageParameters, Table
 PARAMETER_DECK = "tb/stage_model.sp"
 SWITCH_DECK = "tb/switch_resistance.sp"
 HELD_TARGETS = ("0.40", "0.62", "0.85", "1.12")
+STARTUP_TIMES = (0.0, 0.5e-9, 1e-9, 1.5e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9, 8e-9, 10e-9, 12e-9)
+STARTUP_END = 0.3e-9
 CAPACITANCE_LEVELS = (0.35, 0.55, 0.75, 0.95, 1.15)
 CAPACITANCE_WINDOW = 0.025
 CONVERSION_COLUMNS = ("v(vx)", "v(vct)", "v(stop)", "v(xlogic.steerb)", "stopped_current", "v(vout)")
@@ -146,7 +148,14 @@ def held_conversion(path, vdd, vct, target):
     time = np.concatenate(([stop], trace.time[inside], [sample]))
     current = np.concatenate(([trace.at("stopped_current", stop)], trace.columns["stopped_current"][inside],
                               [trace.at("stopped_current", sample)]))
+    # Ramp source's own start, as a share of its current just before the stop
+    settled = trace.at("stopped_current", stop - STARTUP_END)
+    times = np.array([time for time in STARTUP_TIMES if ramp_start + time < stop - STARTUP_END])
+    startup = trace.at("stopped_current", ramp_start + times) / settled
+
     return {
+        "startup_times": times,
+        "startup": startup,
         "ramp_time": cross - ramp_start,
         "crossing": trace.at("v(vout)", cross) - target,
         "beta": beta,
@@ -160,14 +169,14 @@ def held_conversion(path, vdd, vct, target):
 
 
 def output_ramp(path, current, levels=CAPACITANCE_LEVELS, window=CAPACITANCE_WINDOW):
-    """Output capacitance at each level, along the held output's clean ramp.
+    """Output capacitance and dVX/dVo at each level, along the held output's clean ramp.
 
     The held source takes the ramp source's current I(Vo) less the charge that the output draws,
     so Co = (I(Vo) - I(VHOLD)) / (dVo/dt), averaged over a window about each level.
     """
-    trace = measure.Trace(path, ("v(vout)", "held_current"))
+    trace = measure.Trace(path, ("v(vout)", "v(vx)", "held_current"))
     vout = trace.columns["v(vout)"]
-    capacitance = []
+    capacitance, beta = [], []
     for level in levels:
         inside = np.abs(vout - level) < window
         inside &= np.concatenate(([False], np.diff(vout) > 0))
@@ -176,7 +185,8 @@ def output_ramp(path, current, levels=CAPACITANCE_LEVELS, window=CAPACITANCE_WIN
         slope = np.polyfit(trace.time[inside], vout[inside], 1)[0]
         drawn = current(vout[inside]) - trace.columns["held_current"][inside]
         capacitance.append(float(np.mean(drawn)) / slope)
-    return np.array(capacitance)
+        beta.append(np.polyfit(vout[inside], trace.columns["v(vx)"][inside], 1)[0])
+    return np.array(capacitance), np.array(beta)
 
 
 # Parameters
@@ -227,8 +237,8 @@ def from_folder(folder, switches, vdd, temperature):
         raise MeasureError(f"the ramp current rises with the output ({slope:.3g} A/V)")
     ro = -1 / slope
 
-    # Output capacitance against the output
-    co = output_ramp(folder / "stage_ramp", Table(sweep, current))
+    # Output capacitance along the clean ramp
+    co, ramp_betas = output_ramp(folder / "stage_ramp", Table(sweep, current))
 
     # Held conversions at D = 0, each against the target of its sampled input
     ratio = values["c1"] / values["c2"]
@@ -239,12 +249,21 @@ def from_folder(folder, switches, vdd, temperature):
         held.append(held_conversion(folder / f"stage_conversion_{target}", vdd, values["vct"], ideal))
     ramp_times = [conversion["ramp_time"] for conversion in held]
     beta = float(np.mean([conversion["beta"] for conversion in held]))
+
+    # Move the feedback branch's share of Co to VX at the crossings
+    # On the clean ramp VX runs far above VCT, where the detector's input capacitance differs,
+    # so C2·(1 - β) seen from the output changes with the level for a reason that the stage lacks.
+    co = co + values["c2"] * (ramp_betas - beta)
+
+    # Ramp source's own start, from the conversion with the longest run before its stop
+    longest = max(held, key=lambda conversion: conversion["ramp_time"])
     parameters = StageParameters(
         c1=values["c1"],
         c2=values["c2"],
         beta=beta,
         i0=i0,
         ro=ro,
+        startup=Table(longest["startup_times"], longest["startup"]),
         co=Table(CAPACITANCE_LEVELS, co),
         crossing=ordered(ramp_times, [conversion["crossing"] for conversion in held]),
         td=ordered(ramp_times, [conversion["td"] for conversion in held]),
@@ -276,6 +295,8 @@ def from_folder(folder, switches, vdd, temperature):
         "ro_mohm": ro * 1e-6,
         "co_ff": float(np.interp(0.75, CAPACITANCE_LEVELS, co)) * 1e15,
         "co_change_ff": (co[-1] - co[0]) * 1e15,
+        "startup_0ns": float(parameters.startup(0.0)),
+        "startup_3ns": float(parameters.startup(3e-9)),
         "slope_mv_ns": values["slope"] * 1e-6,
         "vct_v": values["vct"],
         "trip_offset_mv": (values["trip"] - values["vct"]) * 1e3,

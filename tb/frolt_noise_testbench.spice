@@ -23,8 +23,9 @@ VHALF half 0 {vdd/2}
 * phases of the charge-transfer network, D = 0
 * They sit at their phi2 levels for the operating point and, by default, for a transient too. A
 * bench that runs a conversion sets phase_low to 0: the phases then start open, phi1 and phi1e
-* sample v_sample from t_phi1, and phi2 rises at t_phi2. A boot switch closed from the operating
-* point has no boosted gate and opens above mid-range, the more so at ss_cold.
+* sample v_sample from t_phi1, and phi2 and the reset tick of the timed ramp source start at
+* t_phi2. A boot switch closed from the operating point has no boosted gate and opens above
+* mid-range, the more so at ss_cold.
 .param phase_low={vdd} t_phi1=3n t_phi2=12n tick=2.5n v_sample=0.75
 VPH1 ph1 0 DC 0 PWL(0 0 {t_phi1} 0 {t_phi1 + 0.1n} {vdd - phase_low}
 + {t_phi2 - tick} {vdd - phase_low} {t_phi2 - tick + 0.1n} 0)
@@ -34,6 +35,8 @@ VPH2 ph2 0 DC {vdd} PWL(0 {phase_low} {t_phi2} {phase_low} {t_phi2 + 0.1n} {vdd}
 VPH2E ph2e 0 DC {vdd} PWL(0 {phase_low} {t_phi2} {phase_low} {t_phi2 + 0.1n} {vdd}
 + {t_phi2 + 8*tick} {vdd} {t_phi2 + 8*tick + 0.1n} {phase_low})
 VSAMPLE vin 0 {v_sample}
+VRST2 rst2 0 PWL(0 0 {t_phi2} 0 {t_phi2 + 0.1n} {vdd - phase_low} {t_phi2 + tick} {vdd - phase_low}
++ {t_phi2 + tick + 0.1n} 0)
 
 * reference currents, drawn by kit NMOS mirrors
 IBIAS vdd ibias 20u
@@ -54,7 +57,7 @@ RBIAS vx vxbias 1e9 noisy=0
 VXB vxbias 0 DC 0.7 AC 1
 
 * second ramp source: only its run logic is timed, driven by the detector, enabled by the bench's en2
-XLOGIC vdd 0 iref2 vout2 en2 lo stop ibz2 lo frolt_ramp_source
+XLOGIC vdd 0 iref2 vout2 en2 rst2 stop ibz2 lo frolt_ramp_source
 VHOLD2 vout2 0 0.75
 XLB ibz2 ibz2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 

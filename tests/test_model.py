@@ -17,7 +17,7 @@ CO = 750e-15
 def parameters(**changes):
     """A stage with no delay, no drops and its trip on the target, so that it lands on the target."""
     values = dict(
-        c1=200e-15, c2=200e-15, beta=0.4, i0=I0, ro=RO, co=Table([0.0, 1.5], [CO, CO]),
+        c1=200e-15, c2=200e-15, beta=0.4, i0=I0, ro=RO, startup=Table([0.0], [1.0]), co=Table([0.0, 1.5], [CO, CO]),
         crossing=Table([0.0], [0.0]), td=Table([0.0], [0.0]),
         stop_charge=Table([0.0], [0.0]), drift=Table([0.0], [0.0]), release=1e-9,
         r_feedback=Table([0.0], [0.0]), r_input=Table([0.0], [0.0]), r_top_plate=1e-9,
@@ -53,8 +53,14 @@ def test_ramp_voltage_follows_equation_4():
 def test_ramp_slope_falls_with_larger_capacitance_at_the_top():
     rising = parameters(co=Table([0.35, 1.15], [CO, 1.1 * CO]))
     ramp = Ramp(rising)
-    assert ramp.slope(1.15) == pytest.approx((I0 - 1.15 / RO) / (1.1 * CO))
+    assert ramp.slope(1.15) == pytest.approx((I0 - 1.15 / RO) / (1.1 * CO), rel=1e-3)
     assert ramp.slope(0.35) > ramp.slope(1.15)
+
+
+def test_ramp_start_delays_the_output():
+    late = Ramp(parameters(startup=Table([0.0, 4e-9], [0.5, 1.0])))
+    settled = Ramp(parameters())
+    assert late.time_to(0.5) - settled.time_to(0.5) == pytest.approx(1e-9, rel=0.01)
 
 
 # Stage

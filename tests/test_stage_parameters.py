@@ -48,6 +48,22 @@ def test_held_conversion_reads_its_known_answers(tmp_path):
     assert result["vct_shift"] == pytest.approx(1e-3, rel=1e-6)
     assert result["stop_charge"] == pytest.approx(60e-6 * 0.3e-9, rel=0.03)
     assert result["beta"] == pytest.approx(0.38, rel=1e-3)
+    assert result["startup"] == pytest.approx(np.ones(len(result["startup"])))
+
+
+def test_held_conversion_reads_the_ramp_sources_start(tmp_path):
+    path = tmp_path / "held"
+    held_run(path)
+    trace = np.loadtxt(path, skiprows=1)
+    time, current = trace[:, 0], trace[:, 5]
+    rising = np.where(time < 15.4e-9 + 4e-9, 0.5 + 0.5 * (time - 15.4e-9) / 4e-9, 1.0)
+    trace[:, 5] = current * np.where(time < 15.4e-9, 0.5, rising)
+    write_columns(path, stage_parameters.CONVERSION_COLUMNS, [trace[:, index] for index in range(7)])
+    result = stage_parameters.held_conversion(path, VDD, VCT, target=0.65)
+    startup = dict(zip(np.round(result["startup_times"] * 1e9, 3), result["startup"]))
+    assert startup[0.0] == pytest.approx(0.5, abs=0.01)
+    assert startup[2.0] == pytest.approx(0.75, abs=0.01)
+    assert startup[5.0] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_held_conversion_without_a_crossing_fails(tmp_path):
@@ -65,16 +81,18 @@ def test_output_ramp_gives_the_capacitance(tmp_path):
     current = Table([0.0, 1.5], [62e-6, 62e-6 - 1.5 / 10e6])
     held = current(vout) - capacitance * np.gradient(vout, time)
     path = tmp_path / "ramp"
-    write_columns(path, ("v(vout)", "held_current"), [time, vout, held])
-    result = stage_parameters.output_ramp(path, current)
-    assert result * 1e15 == pytest.approx([696.0, 698.0, 700.0, 702.0, 704.0], abs=0.05)
+    vx = 0.75 + 0.4 * vout
+    write_columns(path, ("v(vout)", "v(vx)", "held_current"), [time, vout, vx, held])
+    capacitance, beta = stage_parameters.output_ramp(path, current)
+    assert capacitance * 1e15 == pytest.approx([696.0, 698.0, 700.0, 702.0, 704.0], abs=0.05)
+    assert beta == pytest.approx([0.4] * 5, rel=1e-6)
 
 
 def test_output_ramp_short_of_the_top_fails(tmp_path):
     time = np.arange(0, 10e-9, STEP)
     vout = np.clip(time * 80e6, 0.0, 0.9)
     path = tmp_path / "ramp"
-    write_columns(path, ("v(vout)", "held_current"), [time, vout, np.zeros_like(time)])
+    write_columns(path, ("v(vout)", "v(vx)", "held_current"), [time, vout, vout, np.zeros_like(time)])
     with pytest.raises(MeasureError, match="does not pass"):
         stage_parameters.output_ramp(path, Table([0.0], [60e-6]))
 
