@@ -98,7 +98,7 @@ Agreement with the transistors
 
 The ``model_agreement`` bench runs ``tb/transfer.sp`` on the transistors beside the block runs,
 converts the same eleven inputs with the model, and fits both with the transfer bench's fit.
-The clean-clone ``.ci/run`` of commit 3869864 on 2026-12-21 gave:
+The clean-clone ``.ci/run`` of commit e116adf on 2026-12-21 gave:
 
 .. list-table::
    :header-rows: 1
@@ -109,21 +109,22 @@ The clean-clone ``.ci/run`` of commit 3869864 on 2026-12-21 gave:
      - Difference
    * - tt
      - +0.251 %
-     - +0.309 %
-     - +0.058 pp
+     - +0.265 %
+     - +0.014 pp
    * - ss_cold
      - +0.204 %
-     - +0.218 %
-     - +0.014 pp
+     - +0.283 %
+     - +0.078 pp
    * - ss_hot
      - +0.072 %
-     - +0.116 %
-     - +0.044 pp
+     - +0.039 %
+     - -0.033 pp
 
 The residues of the model sit 4 mV to 10 mV below the transistors'. The model leaves out the
 next stage's injection when its top plate opens at the sample, about +10 mV at tt in the
-transfer bench's run, and the clock feedthrough of the phases after the crossing, which are
-offsets and do not enter the gain.
+transfer bench's run, the clock feedthrough of the phases after the crossing, and the 0.8 mV
+by which the sub-ADC's ladder pulls the references toward VCM. These are offsets and level
+shifts, which the gain fit takes apart from the gain.
 
 The positive gain error comes from terms that grow with the ramp time, so with the residue.
 The detector kicks the threshold pin when VX steps down at the start of the transfer, and VCT
@@ -158,34 +159,35 @@ input and the room left to the ends of the code range. It writes the spectrum to
      - Room
      - Noise per stage
    * - tt
-     - 51.54 dB
-     - 62.4 dB
-     - 8.27
-     - -5.8 mV
-     - 37.3 mV
-     - 320 uV
+     - 52.01 dB
+     - 62.5 dB
+     - 8.35
+     - -6.6 mV
+     - 36.5 mV
+     - 301 uV
    * - ss_cold
-     - 52.13 dB
-     - 62.7 dB
-     - 8.37
-     - -5.1 mV
-     - 38.0 mV
+     - 51.80 dB
+     - 61.0 dB
+     - 8.31
+     - -6.0 mV
+     - 37.1 mV
      - 290 uV
    * - ss_hot
-     - 51.91 dB
-     - 62.2 dB
-     - 8.33
-     - +3.3 mV
-     - 39.9 mV
+     - 52.06 dB
+     - 61.7 dB
+     - 8.36
+     - +2.5 mV
+     - 40.8 mV
      - 319 uV
    * - ff_hot
-     - 50.68 dB
-     - 60.6 dB
-     - 8.13
-     - -5.8 mV
-     - 37.1 mV
-     - 392 uV
+     - 51.12 dB
+     - 61.9 dB
+     - 8.20
+     - -6.7 mV
+     - 36.4 mV
+     - 391 uV
 
-With the noise term left out, the tt parameters of that run give 53.3 dB, held down by the harmonics of the gain error
-that all seven stages share (SFDR 62.6 dB), so the detector's noise costs the rest. ff_hot, with
-the highest noise and the smallest capacitors, leaves 0.7 dB.
+With the noise term left out, the tt parameters of the same block runs give 53.4 dB, held
+down by the harmonics of the gain error that all seven stages share (SFDR 62.7 dB), so the
+detector's noise costs the rest. ff_hot, with the highest noise and the smallest capacitors,
+leaves 1.1 dB.

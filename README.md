@@ -69,7 +69,7 @@ No stability or start-up bench applies to this stage. There is no linear feedbac
 
 ## Model and pipeline
 
-The stage model in `frolt/model.py` converts an input as Sections IV and V of "Design and behavioral simulation of comparator-based switched-capacitor circuits" (Wulff and Ytterdal) describe, with the terms that the transistors show: the detector's trip against the ramp time, the output capacitance against VOUT, the charge after STOP, the drops behind the feedback, input and top-plate switches, the three DAC paths, C1/C2 and the noise. Its parameters come from block runs at the same corner (`tb/stage_model.sp` and `tb/switch_resistance.sp` through `frolt/stage_parameters.py`), with the drawn blocks extracted, and each bench prints them. The `model_agreement` bench runs the transfer bench on the transistors beside the block runs and compares the two gain errors. The `pipeline` bench chains seven stages at the corner's parameters and a 2-bit flash, converts a −1 dBFS tone of 409 cycles in 4096 points at 20 MS/s with noise from a fixed seed, and prints SNDR, SFDR, ENOB, the chain's offset and the room left to the ends of the code range. `doc/model.rst` gives the equations and the positive gain error's two terms, and `doc/linearity.rst` the INL and DNL from `make linearity`.
+The stage model in `frolt/model.py` converts an input as Sections IV and V of "Design and behavioral simulation of comparator-based switched-capacitor circuits" (Wulff and Ytterdal) describe, with the terms that the transistors show: the detector's trip against the ramp time, the ramp source's own start, the output capacitance against VOUT, the charge after STOP, the drops behind the feedback, input and top-plate switches, the three DAC paths, C1/C2 and the noise. Its parameters come from block runs at the same corner (`tb/stage_model.sp` and `tb/switch_resistance.sp` through `frolt/stage_parameters.py`), with the drawn blocks extracted, and each bench prints them. The `model_agreement` bench runs the transfer bench on the transistors beside the block runs and compares the two gain errors. The `pipeline` bench chains seven stages at the corner's parameters and a 2-bit flash, converts a −1 dBFS tone of 409 cycles in 4096 points at 20 MS/s with noise from a fixed seed, and prints SNDR, SFDR, ENOB, the chain's offset and the room left to the ends of the code range. `doc/model.rst` gives the equations and the positive gain error's two terms, and `doc/linearity.rst` the INL and DNL from `make linearity`.
 
 ## Sequencer place and route
 
@@ -77,7 +77,7 @@ The sequencer is placed and routed with the stock OpenROAD flow on sky130hd (`ma
 
 ## Results
 
-The figures below come from the last clean-clone `.ci/run` (`make check`, which runs `signoff run` on `signoff/frolt.toml` and on each drawn block's configuration; each leaves its figures in `build/signoff/NAME/spec/values.csv`), with VCT at 0.689 V. The ramp source, the detector and the capacitor pair are simulated from their extracted layouts (capacitance only) in every bench. The sampling network, the reset switch, the sub-ADC and its comparators are simulated from their schematics, so signoff reports the stage's rows as "on the schematic". The last line of `signoff run` decides what is signed off, and `signoff/pending` lists every row that is not met or not built. The margin is the distance from the worst figure to the limit, as a share of the limit.
+The figures below come from the last clean-clone `.ci/run`, of commit e116adf on 2026-12-21 (`make check`, which runs `signoff run` on `signoff/frolt.toml` and on each drawn block's configuration; each leaves its figures in `build/signoff/NAME/spec/values.csv`), with VCT at 0.689 V. The ramp source, the detector and the capacitor pair are simulated from their extracted layouts (capacitance only) in every bench. The sampling network, the reset switch, the sub-ADC and its comparators are simulated from their schematics, so signoff reports the stage's rows as "on the schematic". The last line of `signoff run` decides what is signed off, and `signoff/pending` lists every row that is not met or not built. The margin is the distance from the worst figure to the limit, as a share of the limit.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Margin | State |
 |---|---|---|---|---|---|---|---|
@@ -85,21 +85,21 @@ The figures below come from the last clean-clone `.ci/run` (`make check`, which 
 | Residue gain error (`transfer`) | ±0.4 % | +0.251 | +0.204 | +0.072 | +0.338 | 15 % | met |
 | Residue offset, VCT set at tt (`offset`) | ±50 mV | +2.0 | +0.4 | +8.3 | +4.8 | 83 % | met |
 | Residue offset, 30 mismatch samples at tt (`offset`) | ±50 mV | −14.9 to +25.6 | | | | 49 % | met |
-| Wake-up to 0.8 mV, worst of three inputs (`wakeup`) | ≤ 100 ns | 96.43 | 96.46 | 96.45 | 96.41 | 3.5 % | met |
+| Wake-up to 0.8 mV, worst of three inputs (`wakeup`) | ≤ 100 ns | 96.42 | 96.46 | 96.45 | 96.41 | 3.5 % | met |
 | Power at 20 MS/s (`power`) | ≤ 0.8 mW | 0.748 | | | | 6.5 % | met |
 | Power-down current, sum of pin magnitudes (`powerdown`) | ≤ 2 uA | | | | 1.06 | 47 % | met |
 | Input-referred noise at 85 C, estimate (`noise`) | ≤ 250 uV | 344.7 | | | | −38 % | pending |
 | Ramp source output resistance, 0.3 V to 1.2 V (`frolt_ramp_source`) | ≥ 3 Mohm | 8.46 | 6.19 | 5.34 | 10.45 | 78 % | met |
 | Detector delay (`frolt_zcd`) | ≤ 1.4 ns | 1.209 | 1.316 | 1.353 | 1.154 | 3.4 % | met |
 | Capacitor pair C1/C2 ratio error (`frolt_cap_pair`) | ±0.05 % | 0 | 0 | 0 | 0 | 100 % | met |
-| 9-bit pipeline SNDR (model) | ≥ 50 dB | not built | | | | | pending |
-| Model against transistors, gain error | ≤ 0.15 pp | not built | | | | | pending |
+| 9-bit pipeline SNDR, model (`pipeline`) | ≥ 50 dB | 52.01 | 51.80 | 52.06 | 51.12 | 2.2 % | met |
+| Model against transistors, gain error (`model_agreement`) | ≤ 0.15 pp | 0.014 | 0.078 | 0.033 | | 48 % | met |
 | Sequencer testbench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | | | | met |
-| Sequencer slack and routing (OpenROAD) | ≥ 0 ns, 0 | not built | | | | | pending |
+| Sequencer setup slack, hold slack, routing violations (OpenROAD, `sequencer_flow`) | ≥ 0 ns, ≥ 0 ns, 0 | 0.062, 0.168, 0 | | | | | met |
 | Stretch: gain error at 40 MS/s (`transfer_40msps`) | ±0.4 % | run fails | | | | | printed only |
 | Stretch: power-down current (`powerdown`) | ≤ 0.2 uA | | | | 1.06 | | printed only |
 
-The gain error, wake-up, power and detector delay rows are met with less than the 30 % margin aimed for: the detector's delay and power were traded against each other within their limits (`doc/failures.rst`), and the wake-up figure is set by the sequencer's 17-tick wake count. With every residue near the top of the range the stage draws 0.778 mW at tt (`signoff sim signoff/design_checks.toml power_top --corner tt`), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt: its lowest in-range conversion (VIN 0.37 V) stays at reset, with VCT at 0.662 V. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +23.3 mV and the detector delay within 1.38 ns.
+The gain error, wake-up, power and detector delay rows are met with less than the 30 % margin aimed for: the detector's delay and power were traded against each other within their limits (`doc/failures.rst`), and the wake-up figure is set by the sequencer's 17-tick wake count. With every residue near the top of the range the stage draws 0.778 mW at tt (`signoff sim signoff/design_checks.toml power_top --corner tt`), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt: its lowest in-range conversion (VIN 0.37 V) stays at reset, with VCT at 0.662 V. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +23.3 mV and the detector delay within 1.38 ns. The SNDR row keeps 1.1 dB at ff_hot, where the detector's noise is highest and the capacitors smallest, and the sequencer's worst setup path keeps 62 ps at the slow library. `doc/datasheet.md` gives every row with its plots, generated from the same run.
 
 ## Use
 
@@ -117,7 +117,7 @@ make datasheet RUN="..."  # doc/datasheet.md and doc/plots/ from build/signoff, 
 
 ## Run times
 
-Each bench was timed alone at tt on an otherwise idle machine, as one single-thread ngspice run (`signoff sim CONFIG BENCH --corner tt --samples 0`):
+Each bench was timed alone at tt on an otherwise idle machine (`signoff sim CONFIG BENCH --corner tt --samples 0`). A deck bench is one single-thread ngspice run. The model benches run their decks side by side, each on one thread: `pipeline` the block runs and the switch deck, `model_agreement` those and the transfer deck.
 
 | Bench | Seconds |
 |---|---|
@@ -132,5 +132,10 @@ Each bench was timed alone at tt on an otherwise idle machine, as one single-thr
 | `detector` (`frolt_zcd`) | 69 |
 | `ramp_source` (`frolt_ramp_source`) | 121 |
 | `cap_pair` (`frolt_cap_pair`) | 6 |
+| `pipeline` (model, two decks) | 204 |
+| `model_agreement` (model, three decks) | 310 |
+| `sequencer_flow` (OpenROAD, two threads) | 93 |
 
-A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` with an empty HOME and `../shared` beside the clone took 29.3 minutes on eight cores (1756 s: tests 14 s, the stage's rows 1340 s, its faults 159 s, the three drawn blocks about 4 minutes), within the 30-minute aim; every configuration's lock check passed. The 40 MS/s stretch runs and the 30 mismatch samples take the largest shares.
+The two model benches were timed before the model took the ramp source's start, a change that added no simulation.
+
+A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` of commit e116adf with an empty HOME and `../shared` beside the clone took 33.6 minutes on eight cores (2017 s: tests 23 s, the stage's rows 1436 s, its faults 342 s, the three drawn blocks about 3.5 minutes). That is within the 45 minutes allowed but over the 30-minute aim: the model benches add a block run and, for the agreement, a transfer run at each of their corners, and the planted DAC fault reruns the pipeline bench at all four. Every configuration's lock check passed.
