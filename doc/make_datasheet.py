@@ -668,15 +668,8 @@ def wakeup_plot(plt, folders, configuration, limit):
         axis.axvline(limit, color="0.3", linestyle="--", linewidth=0.8)
         axis.set_xlim(0, None)
         axis.set_title(corner)
-    for axis in axes.flat[len(folders):]:
-        axis.set_visible(False)
-    for axis in axes[-1]:
-        axis.set_xlabel("Time after release (ns)")
-    for axis in axes[:, 0]:
-        axis.set_ylabel("VRES \u2212 settled (mV)")
     axes.flat[0].legend(loc="upper right")
-    figure.tight_layout()
-    return figure
+    return finished_grid(figure, axes, len(folders), "Time after release (ns)", "VRES \u2212 settled (mV)")
 
 
 def spectrum_plot(plt, folders, values):
@@ -686,19 +679,22 @@ def spectrum_plot(plt, folders, values):
     for axis, (corner, folder) in zip(axes.flat, folders.items()):
         frequency, power = read_spectrum(folder / "spectrum.dat")
         progress(f"pipeline {corner}: {len(frequency)} bins in {shown(folder / 'spectrum.dat')}")
-        # Leave out DC, which the bench removes with the record's mean. Draw without antialiasing,
-        # because a noise floor of blended pixels more than doubles the PNG.
-        shown_bins = [index for index, item in enumerate(frequency) if item > 0]
-        axis.plot([frequency[index] / 1e6 for index in shown_bins], [power[index] for index in shown_bins],
-                  color=colour(folders, corner), linewidth=0.5, antialiased=False)
+        # Draw without antialiasing, because a noise floor of blended pixels more than doubles the PNG
+        axis.plot([item / 1e6 for item in frequency], power, color=colour(folders, corner), linewidth=0.5,
+                  antialiased=False)
         figures = [value.value for value in values if value.corner == corner]
         axis.set_title(f"{corner}, SNDR {formatted(min(figures))} dB" if figures else f"{corner}, SNDR not measured")
-    for axis in axes.flat[len(folders):]:
+    return finished_grid(figure, axes, len(folders), "Frequency (MHz)", "Power (dBFS)")
+
+
+def finished_grid(figure, axes, used, xlabel, ylabel):
+    """Hide the unused panels of a corner grid and label its outer axes."""
+    for axis in axes.flat[used:]:
         axis.set_visible(False)
     for axis in axes[-1]:
-        axis.set_xlabel("Frequency (MHz)")
+        axis.set_xlabel(xlabel)
     for axis in axes[:, 0]:
-        axis.set_ylabel("Power (dBFS)")
+        axis.set_ylabel(ylabel)
     figure.tight_layout()
     return figure
 

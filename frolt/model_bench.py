@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from frolt import linearity, measure, model, pipeline, spectrum, stage_parameters
+from frolt import linearity, measure, model, pipeline, post, spectrum, stage_parameters
 from frolt.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,19 +33,16 @@ def progress(message):
 
 
 def run_environment():
-    """The corner's run folder, header, netlist, supply and temperature, all from signoff."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
+    """The corner's run folder and supply as the deck benches read them, with header, netlist and temperature."""
+    folder, vdd = post.run_environment()
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP") if not os.environ.get(name)]
     if missing:
         raise MeasureError(f"{', '.join(missing)} not set")
-    numbers = {}
-    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
-        try:
-            numbers[name] = float(os.environ[name])
-        except ValueError:
-            raise MeasureError(f"{name} holds {os.environ[name]!r}, not a number") from None
-    run = Run(ROOT, Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-              Path(os.environ["SIGNOFF_NETLIST"]), numbers["SIGNOFF_VDD"], numbers["SIGNOFF_TEMP"])
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP holds {os.environ['SIGNOFF_TEMP']!r}, not a number") from None
+    run = Run(ROOT, folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), vdd, temperature)
     for path in (run.folder, run.header, run.netlist):
         if not path.exists():
             raise MeasureError(f"{path} is missing")
@@ -134,10 +131,13 @@ def linearity_bench(run):
 
 
 def write_spectrum(path, record, rate):
-    """Header 'frequency_hz power_dbfs', then one row per bin from DC to Nyquist."""
-    power = spectrum.one_sided_power(record - record.mean())
+    """Header 'frequency_hz power_dbfs', then one row per bin above DC up to Nyquist.
+
+    DC is left out, since the record's mean is taken off first.
+    """
+    power = spectrum.one_sided_power(record - record.mean())[1:]
     full_scale = (spectrum.FULL_SCALE / 2) ** 2 / 2
-    frequency = np.arange(len(power)) * rate / len(record)
+    frequency = np.arange(1, len(power) + 1) * rate / len(record)
     rows = [f"{f:.6e} {10 * np.log10(max(p / full_scale, 1e-30)):.3f}" for f, p in zip(frequency, power)]
     Path(path).write_text("\n".join(["frequency_hz power_dbfs", *rows]) + "\n")
 
