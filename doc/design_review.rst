@@ -247,11 +247,12 @@ Review of the faster detector and the delayed reset release
      - Found with the model. The detector kicks VCT when VX steps down at the start of the
        transfer, and VCT has recovered less at the early crossings of low residues (0.93 mV above
        its value at a ramp time of 2.9 ns, 1.47 mV at 11.8 ns at tt), which with the feedback
-       gate's drop moves the trip by 1.9 mV over the range, +0.25 pp. The ramp source delivers
-       more charge after STOP the longer it has until the sample (35.2 fC to 36.0 fC), +0.13 pp.
-       The model measures both on the blocks and agrees with the transistors within 0.06 pp
-       (``doc/model.rst``). The circuit is not changed; the datasheet gives the VCT drive that
-       the figures hold for.
+       gate's drop moves the trip by 1.9 mV over the range, +0.25 pp. The ramp source's current
+       is still 2.5 % short of its settled value when the output is let go, +0.10 pp, and the
+       charge after STOP follows the current at the stop, +0.07 pp (after F1 and F2 below). The
+       model measures these on the blocks and agrees with the transistors within 0.08 pp in the
+       clean-clone CI run of commit a3c6faa (``doc/model.rst``). The circuit is not changed; the
+       datasheet gives the VCT drive that the figures hold for.
      - Model agreement row at tt, ss_cold and ss_hot.
    * - E3
      - Gain error +0.39 % at ff_hot has no margin, and ss_hot was not shown; ff at 1.7 V and
@@ -318,8 +319,9 @@ Review of the stage model
 -------------------------
 
 The stage model, its block runs and the pipeline were reviewed against the specification, the
-plan and the design-equations paper by rebuilding the model from the figures of a clean-clone
-CI run. The digital correction, the flash, the tone, the noise referral, the DAC-path and
+plan and the design-equations paper by rebuilding the model from the figures of the clean-clone
+CI run of commit 3869864; the figures in F1 to F3 come from that run. The fixes' figures come
+from the clean-clone CI run of commit a3c6faa. The digital correction, the flash, the tone, the noise referral, the DAC-path and
 redistribution terms and the tables' extrapolation were found right.
 
 .. list-table::

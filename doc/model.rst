@@ -98,7 +98,7 @@ Agreement with the transistors
 
 The ``model_agreement`` bench runs ``tb/transfer.sp`` on the transistors beside the block runs,
 converts the same eleven inputs with the model, and fits both with the transfer bench's fit.
-The clean-clone ``.ci/run`` of commit e116adf on 2026-12-21 gave:
+The clean-clone ``.ci/run`` of commit a3c6faa on 2026-12-21 gave:
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +135,8 @@ output over the range. With the feedback gate's drop, the trip moves by 1.9 mV o
 output is let go at tt, so the early ramps are slower and overshoot less, +0.10 pp. The charge
 after STOP grows with the current at the stop, +0.07 pp. The output capacitance grows by
 7.4 fF from 0.35 V to 1.15 V, -0.11 pp, and Ro with equation 12 gives -0.01 pp. These figures
-come from the model at tt on the ``model_agreement`` bench's block runs of the model's final
-form, each with one term held flat.
+come from the model at tt on the block runs of ``signoff sim signoff/frolt.toml
+model_agreement --corner tt`` at commit e116adf, each with one term held flat.
 
 Pipeline
 --------

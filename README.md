@@ -77,7 +77,7 @@ The sequencer is placed and routed with the stock OpenROAD flow on sky130hd (`ma
 
 ## Results
 
-The figures below come from the last clean-clone `.ci/run`, of commit e116adf on 2026-12-21 (`make check`, which runs `signoff run` on `signoff/frolt.toml` and on each drawn block's configuration; each leaves its figures in `build/signoff/NAME/spec/values.csv`), with VCT at 0.689 V. The ramp source, the detector and the capacitor pair are simulated from their extracted layouts (capacitance only) in every bench. The sampling network, the reset switch, the sub-ADC and its comparators are simulated from their schematics, so signoff reports the stage's rows as "on the schematic". The last line of `signoff run` decides what is signed off, and `signoff/pending` lists every row that is not met or not built. The margin is the distance from the worst figure to the limit, as a share of the limit.
+The figures below come from the last clean-clone `.ci/run`, of commit a3c6faa on 2026-12-21 (`make check`, which runs `signoff run` on `signoff/frolt.toml` and on each drawn block's configuration; each leaves its figures in `build/signoff/NAME/spec/values.csv`), with VCT at 0.689 V. The ramp source, the detector and the capacitor pair are simulated from their extracted layouts (capacitance only) in every bench. The sampling network, the reset switch, the sub-ADC and its comparators are simulated from their schematics, so signoff reports the stage's rows as "on the schematic". The last line of `signoff run` decides what is signed off, and `signoff/pending` lists every row that is not met or not built. The margin is the distance from the worst figure to the limit, as a share of the limit.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Margin | State |
 |---|---|---|---|---|---|---|---|
@@ -138,4 +138,4 @@ Each bench was timed alone at tt on an otherwise idle machine (`signoff sim CONF
 
 The two model benches were timed before the model took the ramp source's start, a change that added no simulation.
 
-A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` of commit e116adf with an empty HOME and `../shared` beside the clone took 33.6 minutes on eight cores (2017 s: tests 23 s, the stage's rows 1436 s, its faults 342 s, the three drawn blocks about 3.5 minutes). That is within the 45 minutes allowed but over the 30-minute aim: the model benches add a block run and, for the agreement, a transfer run at each of their corners, and the planted DAC fault reruns the pipeline bench at all four. Every configuration's lock check passed.
+A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` of commit a3c6faa with an empty HOME and `../shared` beside the clone took 37.7 minutes on eight cores (2259 s: tests 22 s, the stage's rows 1581 s, its faults 416 s, the three drawn blocks about 4 minutes). That is within the 45 minutes allowed but over the 30-minute aim: the model benches add a block run and, for the agreement, a transfer run at each of their corners, and the planted DAC fault reruns the pipeline bench at all four. Every configuration's lock check passed.
