@@ -8,6 +8,10 @@ Frolt wake-up from power-down
 VPD pd 0 PWL(0 {vdd} 100n {vdd} 100.1n 0 460n 0 460.1n {vdd}
 + 610n {vdd} 610.1n 0 970n 0 970.1n {vdd} 1120n {vdd} 1120.1n 0)
 
+* hold PD_BIAS and its driver at their power-down levels in the operating point
+* The sequencer's outputs are all low there, which would leave the stage powered up.
+.ic v(pd_bias)={vdd} v(xseq.xd9.mid)=0
+
 * inputs just above each sub-ADC threshold, as in the wake-up failures of the first cut, then near the
 * top, each changed in power-down
 VIN vin_source 0 PWL(0 0.665 500n 0.665 501n 0.895 1010n 0.895 1011n 1.10)
