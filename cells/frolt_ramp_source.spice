@@ -1,5 +1,5 @@
 * Ramp source
-.subckt frolt_ramp_source VDD VSS IREF OUT RAMP_EN RST STOP IBZ PD
+.subckt frolt_ramp_source VDD VSS IREF OUT RAMP_EN RST STOP IBZ PD VCM
 
 * power-down inverter
 XIPDP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -112,10 +112,14 @@ XSP1 steerb run s1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 XSN1 steerb run VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN2 steerb hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* steer = not steerb, held high in power-down so that the dump is open as well
-XIRP1 steer steerb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIRP2 steer pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIRN1 steer steerb sx VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ steer runs to both cascode gate switches and the dump: its fall closes the tie after the stop
-XIRN2 sx pdb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* steer = not steerb, held low in power-down
+* In power-down the output cascode stays tied off as after a stop, with its gate and source held at
+* VCM, near the 0.65 V to 0.84 V that a stop leaves on them, so that the first ramp after release
+* starts as the later ones do.
+XIRP2 sx PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ in series with XIRP1 at twice its width
+XIRP1 steer steerb sx VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIRN1 steer steerb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ steer runs to both cascode gate switches and the dump: its fall closes the tie after the stop
+XIRN2 steer PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPVC gco PD VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ L = 0.5 for low leakage while off
 
 .ends

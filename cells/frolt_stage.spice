@@ -9,9 +9,9 @@ XCP VX B1 B2 frolt_cap_pair
 XSA VDD VSS VIN VREFP VREFN LATCH PHI2 PD D1 D0 SELP SELZ SELN frolt_sub_adc
 
 * charge transfer
-XRAMP VDD VSS IREF VOUT RAMP_EN RST STOP IBZ PD frolt_ramp_source
+XRAMP VDD VSS IREF VOUT RAMP_EN RST STOP IBZ PD VCM frolt_ramp_source
 XZCD VDD VSS VX VCT STOP IBZ PD frolt_zcd
-XRST VDD VSS VOUT RST frolt_reset_switch
+XRST VDD VSS VOUT RST PD frolt_reset_switch
 
 * routing estimates between blocks
 CWVOUT VOUT VSS 8f

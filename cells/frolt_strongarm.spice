@@ -12,8 +12,8 @@ XM2 SN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.
 * Native devices stay inverted over the whole input range while the strobe is low, so the input
 * capacitance hardly follows the residue. As the strobe rises their channels empty against the
 * charge that the input pair draws as its channels form.
-XKP CLK INP CLK VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ sized on the transfer bench: VOUT and the tap kicked alike near the thresholds
-XKN CLK INN CLK VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKP CLK INP CLK VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ sized against the precharged tail: inputs 4 mV from a threshold decide right at every corner
+XKN CLK INN CLK VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Latch
 XM3 LP LN SP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -22,10 +22,14 @@ XM5 LP LN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XM6 LN LP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Precharge
+* The tail is precharged with the drains, so the input pair stays off between strobes. A floating tail
+* was charged to the last input less a threshold, and the input capacitance that VOUT saw during the
+* next ramp then depended on the last residue and, after power-down, on the taps' level there.
 XM7 LP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM8 LN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM9 SP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM10 SN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11 TAIL CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Output inverters
 XIPN XP LP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ threshold skewed low: ignores the losing node's dip

@@ -364,3 +364,24 @@ redistribution terms and the tables' extrapolation were found right.
        pipeline's SNDR moves by 0.15 dB or less. The model's residues are read as a gain and
        an offset only.
      - ``model_offset_mv`` and ``transistor_offset_mv`` of the agreement bench.
+
+Later findings
+--------------
+
+One case was found after these reviews, by the wake-up bench that releases the stage from a full
+power-down at both ends of the input range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - After a full power-down the first residue was 0.87 mV off at ss_hot with 1.14 V.
+     - Serious
+     - VOUT held at ground and the output cascode at VCM in power-down, comparator tails precharged.
+     - Range-end wake-up row at every corner.

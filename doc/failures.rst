@@ -248,9 +248,10 @@ The mirror gate is pulled to ground in power-down so that the diode recharges it
 on release, which leaves the main device on. With only the off dump switch between it and ground,
 and minimum-length logic, the block drew 507 nA at ff_hot in power-down
 (``signoff sim signoff/frolt_ramp_source.toml ramp_source --corner ff_hot``). An NMOS switch now
-opens the dump in power-down, and the gates off the stop edge use L = 0.25. The drawn block draws
-274 nA at ff_hot (``signoff run signoff/frolt_ramp_source.toml``), and the stage 1.18 uA
-(``signoff sim signoff/frolt.toml powerdown --corner ff_hot``).
+opens the dump in power-down, and the gates off the stop edge use L = 0.25. The drawn block then
+drew 274 nA at ff_hot (``signoff run signoff/frolt_ramp_source.toml``), and the stage 1.18 uA
+(``signoff sim signoff/frolt.toml powerdown --corner ff_hot``). The hold of the output cascode at
+VCM in power-down (below) raised the block's figure to 397 nA.
 
 Mirror noise in the ramp
 ------------------------
@@ -391,3 +392,59 @@ limit. Loads at a lower gm/Id would cut their share, but their larger gate-sourc
 the input pair out of saturation at ss_cold with VCT at 0.72 V, and even halving the loads'
 noise power would leave the detector's term near 255 uV. The row stays in ``signoff/pending``
 with its best figure.
+
+First residue after a full power-down
+-------------------------------------
+
+A wake-up bench that releases the stage once from an operating point taken in power-down, with VIN
+at 0.36 V or 1.14 V (``wakeup_ends``), gave a first residue 0.871 mV above its settled value at
+ss_hot with 1.14 V, so the wake-up took 146.4 ns, and 0.797 mV above it at ff_hot
+(``signoff sim signoff/frolt.toml wakeup_ends``). The wake-up bench had missed it for two reasons.
+Its operating point was not in power-down: the sequencer's outputs are all low in ngspice's
+operating point, so PD_BIAS was low there, and VOUT entered the 100 ns of power-down at 0.18 V
+instead of the 1.54 V that it floats up to at ss_hot. Both wake-up decks now hold PD_BIAS and its
+driver at their power-down levels in the operating point. Its one release from a full power-down
+also had an input near the middle of the range.
+
+Runs that saved the first frame's internal nodes beside the later frames' found three differences:
+
+#. VOUT floated up to 1.54 V at ss_hot on the leakage of the steering switch through the output
+   cascode, which power-down held on. The first reset tick pulled the next stage's plates up to
+   1.39 V and dumped their charge through the reset switch, the summing node dipped 32 mV less,
+   and at 0.36 V the detector reported the dip about 0.2 ns later than in the later frames, so the
+   ramp started late (-0.49 mV at ss_hot).
+#. The next stage's comparators left their tails floating between strobes. In steady operation
+   with 1.14 V the tails sat at 0.67 V to 0.77 V, the last residue less a threshold, and the input
+   pairs came into conduction near the end of each long ramp, which loaded VOUT. After power-down,
+   where the taps rise to VREFP, the tails sat at 0.91 V to 0.93 V and the pairs stayed off, so the
+   first ramp ran 0.3 % to 0.6 % faster over the last nanoseconds before its crossing while the
+   ramp source's own current was 0.09 % lower (a schematic run at ss_hot).
+#. The output cascode's gate and source start each ramp from the level that the previous stop
+   leaves on them, 0.65 V at ss_hot and 0.84 V at ff_hot, but the first ramp after a release from
+   whatever power-down left there.
+
+The reset switch now also closes in power-down and holds VOUT at ground. With that alone the
+cascode's gate and source were held at ground as well, and the first residue at 0.36 V came out
+0.54 mV low at tt and 0.59 mV low at ff_hot (``wakeup_ends``, with the comparators below). In
+power-down the ramp source now keeps the output cascode tied off, as after a stop, and holds its
+gate and source at VCM through a new pin, at the cost of 123 nA more leakage at ff_hot (274 nA to
+397 nA for the block).
+
+The StrongARM now precharges its tail with its drains, so the input pair is off between strobes
+whatever the last input was. A precharged tail kicks harder at the strobe: with the 4 um kickback
+devices, and with 5 um, inputs 4 mV above a threshold were taken as below it at every corner
+(``sub_adc_check``). With 6 um the decisions are right and the comparator's offset stays within
+1.3 mV at the four corners, as before (``comparator_offset``). The kicks grew from 57 mV to 66 mV
+on the input and 29 mV to 34 mV on the taps to 66 mV to 85 mV and 38 mV to 42 mV, and the sub-ADC's
+input capacitance from 33 fF to 41 fF, with a change over the range of under 1.5 fF, within the
+2 fF that the gain budget allows (``sub_adc_input_cap``).
+
+The range-end bench now gives first residues within 0.17 mV of their settled values at tt,
+ss_cold and ff_hot, and at ss_hot within 0.06 mV with 1.14 V and 0.52 mV with 0.36 V
+(``signoff sim signoff/frolt.toml wakeup_ends``). At 0.36 V the next stage has made no decision
+yet in the first frame, so its bottom plates bring more charge onto VOUT in the reset tick than in
+the later frames, and the delayed reset's race with STOP (review row E5) starts the first ramp
+0.16 ns late. The transfer bench's gain error at ff_hot rose from +0.338 % to +0.361 % with the
+tails precharged, against +0.344 % with the other changes alone, most likely because the floating
+tails had loaded the end of each longer ramp in the bench's ascending steps, where the input came
+close to the previous residue.

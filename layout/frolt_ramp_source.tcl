@@ -76,8 +76,8 @@ set rowN {
     {XL2N2 N 0.5 0.25 1} {XD1N N 0.5 0.25 1} {XD2N N 0.5 0.25 1} {XD3N N 0.5 0.25 1}
     {XD4N1 N 0.5 0.25 1} {XD4N2 N 0.5 0.25 1} {XHN1 N 1 0.15 1} {XHN2 N 1 0.15 1} {XHIN N 2 0.15 1}
     {XRN2 N 0.5 0.25 1} {XRN3 N 0.5 0.25 1} {XRN1 N 2 0.15 1}
-    {XSN1 N 1 0.15 1} {XSN2 N 2 0.15 1} {XIRN1 N 6 0.15 1}
-    {XIRN2 N 6 0.15 1} {XTIN N 1 0.25 1} {XSDN N 4 0.15 1}
+    {XSN1 N 1 0.15 1} {XSN2 N 2 0.15 1} {XIRN1 N 3 0.15 1}
+    {XIRN2 N 0.5 0.15 1} {XTIN N 1 0.25 1} {XSDN N 4 0.15 1}
 }
 set rowP {
     {XIPDP P 1 0.25 1} {XSB P 1 0.15 1} {XMB P 4 1 1} {XSBC P 1 0.15 1} {XBA P 2.6 1 1}
@@ -86,7 +86,7 @@ set rowP {
     {XD3P P 1 0.25 1} {XD4P1 P 1 0.25 1} {XD4P2 P 1 0.25 1} {XHP1 P 2 0.15 1} {XHP2 P 2 0.15 1}
     {XHIP P 4 0.15 1} {XRP1 P 3 0.25 1} {XRP2 P 3 0.25 1}
     {XRP3 P 3 0.25 1} {XSP2 P 8 0.15 1} {XSP1 P 8 0.15 1}
-    {XIRP1 P 4 0.15 1} {XIRP2 P 1 0.15 1} {XTIP P 2 0.25 1}
+    {XIRP1 P 4 0.15 1} {XIRP2 P 8 0.15 1} {XTIP P 2 0.25 1}
 }
 
 # Connections of the two logic rows: strip 0, strip 1 (or every even and odd
@@ -98,21 +98,21 @@ set pins {
     XIEN {VSS enb RAMP_EN} XL1N1 {VSS held enb} XL1N2 {VSS held l2} XL2N1 {VSS l2 STOP}
     XL2N2 {VSS l2 held} XRN1 {VSS run STOP} XRN2 {VSS run enb} XRN3 {VSS run held}
     XD1N {VSS rd1 RST} XD2N {VSS rd2 rd1} XD3N {VSS rd3 rd2} XD4N1 {VSS rstd rd3} XD4N2 {VSS rstd STOP}
-    XSN1 {VSS steerb run} XSN2 {VSS steerb hold} XHN1 {VSS holdb RST} XHN2 {VSS holdb rstd} XHIN {VSS hold holdb} XIRN1 {sx steer steerb} XIRN2 {VSS sx pdb}
+    XSN1 {VSS steerb run} XSN2 {VSS steerb hold} XHN1 {VSS holdb RST} XHN2 {VSS holdb rstd} XHIN {VSS hold holdb} XIRN1 {VSS steer steerb} XIRN2 {VSS steer PD}
     XIPDP {VDD pdb PD} XSB {nbp nb PD} XMB {VDD nbp bp} XSBC {VDD vbh PD} XBA {vbh vbs vbc}
     XBB {vbs vbc vbc} XTIP {VDD tien steer} XIEP {VDD enb RAMP_EN}
     XL1P1 {VDD l1 enb} XL1P2 {l1 held l2} XL2P1 {VDD l3 STOP} XL2P2 {l3 l2 held}
     XRP1 {VDD r1 STOP} XRP2 {r1 r2 enb} XRP3 {r2 run held}
     XD1P {VDD rd1 RST} XD2P {VDD rd2 rd1} XD3P {VDD rd3 rd2} XD4P1 {VDD d4 STOP} XD4P2 {d4 rstd rd3}
-    XHP1 {VDD h1 RST} XHP2 {h1 holdb rstd} XHIP {VDD hold holdb} XSP2 {VDD s1 hold} XSP1 {s1 steerb run} XIRP1 {VDD steer steerb} XIRP2 {VDD steer pdb}
+    XHP1 {VDD h1 RST} XHP2 {h1 holdb rstd} XHIP {VDD hold holdb} XSP2 {VDD s1 hold} XSP1 {s1 steerb run} XIRP1 {sx steer steerb} XIRP2 {VDD sx PD}
 }
 
 # Channels: 0 under the NMOS row, 1 between the rows, 2 between the PMOS row and
 # the analog row, 3 above it. NMOS strips go down and PMOS strips up; both rows'
 # gates meet in channel 1.
 set extra {
-    2 {nd steerb steer OUT tien VSS}
-    3 {VDD bp steerb steer gco vbc nco ndd tien}
+    2 {nd steerb steer OUT tien VSS PD}
+    3 {VDD bp steerb steer gco vbc nco ndd tien VCM}
 }
 array set inch {}
 foreach {dev nets} $pins {
@@ -143,7 +143,7 @@ set order(0) [quiet_first $inch(0) $bias]
 set order(1) [quiet_first $inch(1) $bias]
 # The analog row's nets take the top of channel 2, so that their stubs from above
 # stay short
-set top2 {steer steerb tien VSS nd OUT}
+set top2 {PD steer steerb tien VSS nd OUT}
 set order(2) [quiet_first [lsearch -all -inline -not -regexp $inch(2) "^([join $top2 |])\$"] $bias]
 lappend order(2) {*}$top2
 set order(3) [quiet_first $inch(3) {bp VDD vbc}]
@@ -362,12 +362,13 @@ set x [place_centered XCD $P 8 0.5 8 $x $acy]
 set x [place_centered XGOF sky130_fd_pr__pfet_01v8_lvt 2 0.35 1 $x $acy]
 set x [place_centered XGON $N 2 0.15 1 [expr {$x + 1.5}] $acy]
 set x [place_centered XGOFN $N 2 0.15 1 $x $acy]
+set x [place_centered XPVC $N 1 0.5 1 $x $acy]
 
 # Slide the analog row until its stubs into channel 2 clear the PMOS row's
 set aStubs [list [expr {[g MIRROR x1] - 0.6}] nd [strip XCO 1] OUT]
 foreach {i net} {2 steerb 4 steer 6 steerb 8 steer} { lappend aStubs [finger STEER $i] $net }
-foreach {name net} {XGOF steer XGON steer XGOFN tien} { lappend aStubs [finger $name 0] $net }
-foreach name {XGON XGOFN} { lappend aStubs [expr {[g $name x1] + 0.265}] VSS }
+foreach {name net} {XGOF steer XGON steer XGOFN tien XPVC PD} { lappend aStubs [finger $name 0] $net }
+foreach name {XGON XGOFN XPVC} { lappend aStubs [expr {[g $name x1] + 0.265}] VSS }
 set pStubs {}
 foreach d $rowP {
     set name [lindex $d 0]
@@ -384,14 +385,14 @@ for {set shift 0.0} {$shift < 3.0} {set shift [expr {$shift + 0.05}]} {
     }
     if {$clear} break
 }
-foreach name {MIRROR STEER XCO XCD XGOF XGON XGOFN} {
+foreach name {MIRROR STEER XCO XCD XGOF XGON XGOFN XPVC} {
     select cell $name
     move e [q $shift]um
     select clear
     device_shift $name $shift 0
 }
 set x [expr {$x + $shift}]
-set aTop [tcl::mathfunc::max {*}[lmap n {MIRROR STEER XCO XCD XGOF XGON XGOFN} {g $n y2}]]
+set aTop [tcl::mathfunc::max {*}[lmap n {MIRROR STEER XCO XCD XGOF XGON XGOFN XPVC} {g $n y2}]]
 set ch3y [expr {$aTop + 1.2}]
 set xr [expr {$x + 2.0}]
 
@@ -472,8 +473,8 @@ ring XCD VDD 3 top
 ring MIRROR VDD 3 top
 well {MIRROR STEER XCO XCD XGOF}
 
-# Cascode gate switches: strips up to channel 3, gates down to channel 2
-foreach {name s0 s1 gnet supply side} {XGOF gco nco steer VDD top XGON gco vbc steer VSS bottom XGOFN gco nco tien VSS bottom} {
+# Cascode gate switches and the power-down hold: strips up to channel 3, gates down to channel 2
+foreach {name s0 s1 gnet supply side} {XGOF gco nco steer VDD top XGON gco vbc steer VSS bottom XGOFN gco nco tien VSS bottom XPVC gco VCM PD VSS bottom} {
     stub $s0 3 [strip $name 0] [g $name cy]
     stub $s1 3 [strip $name 1] [g $name cy]
     stub $gnet 2 [finger $name 0] [expr {[bottom $name] - 0.05}]
@@ -557,7 +558,7 @@ check_wires
 
 # Ports on the tracks, in the subcircuit's order
 set k 1
-foreach {net ch} {VDD 2 VSS 0 IREF 0 OUT 2 RAMP_EN 1 RST 1 STOP 1 IBZ 0 PD 1} {
+foreach {net ch} {VDD 2 VSS 0 IREF 0 OUT 2 RAMP_EN 1 RST 1 STOP 1 IBZ 0 PD 1 VCM 3} {
     set x [expr {[tcl::mathfunc::min {*}$span($ch,$net)] - 0.35}]
     set y [track $ch $net]
     box values [q $x]um [q [expr {$y - 0.2}]]um [q [expr {$x + 0.4}]]um [q [expr {$y + 0.2}]]um

@@ -51,8 +51,8 @@ VRST rst_source 0 PWL(0 0 {tstep} 0 {tstep + 100p} {vdd} {trise - 0.5n} {vdd} {t
 RRST rst_source rst 50
 VEN en_source 0 PWL(0 0 {trise - 0.5n} 0 {trise - 0.4n} {vdd})
 REN en_source en 50
-XRAMP vdd 0 iref vout en rst stop ibz pd frolt_ramp_source
-XRSW vdd 0 vout rst frolt_reset_switch
+XRAMP vdd 0 iref vout en rst stop ibz pd vset frolt_ramp_source
+XRSW vdd 0 vout rst pd frolt_reset_switch
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 .control

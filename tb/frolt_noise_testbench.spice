@@ -46,7 +46,7 @@ XBS2 iref2 ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.5
 
 * ramp source running into the output that the bench holds with VHOLD
 * Its STOP input is held low so that the current flows to OUT at the operating point.
-XRAMP vdd 0 iref vout hi lo lo ibz lo frolt_ramp_source
+XRAMP vdd 0 iref vout hi lo lo ibz lo vcm frolt_ramp_source
 HSENSE sense 0 VHOLD 1
 
 * switched-capacitor network in the charge-transfer phase
@@ -57,7 +57,7 @@ RBIAS vx vxbias 1e9 noisy=0
 VXB vxbias 0 DC 0.7 AC 1
 
 * second ramp source: only its run logic is timed, driven by the detector, enabled by the bench's en2
-XLOGIC vdd 0 iref2 vout2 en2 rst2 stop ibz2 lo frolt_ramp_source
+XLOGIC vdd 0 iref2 vout2 en2 rst2 stop ibz2 lo vcm frolt_ramp_source
 VHOLD2 vout2 0 0.75
 XLB ibz2 ibz2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 

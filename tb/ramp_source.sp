@@ -5,6 +5,7 @@ Ramp source output resistance, current, stop path, wake-up and power-down
 .param tick=2.5n iref_bench=20u
 VHALF half 0 {vdd/2}
 VDDB vddb 0 {vdd}
+VCMB vcmb 0 0.75
 
 * logic driver with a real edge, sized like the detector's output inverter
 .subckt bench_driver VDD IN OUT
@@ -35,7 +36,7 @@ VOUTR outr 0 DC 0.75 AC 1
 XIR vddb irefr bench_iref
 VIBZR ibzr ibzr_d 0
 XZR vddz 0 vx vct zoutr ibzr_d 0 frolt_zcd
-XRS vddr 0 irefr outr 0 onr 0 ibzr 0 frolt_ramp_source
+XRS vddr 0 irefr outr 0 onr 0 ibzr 0 vcmb frolt_ramp_source
 
 * conversions after a release from power-down at 20 ns
 * Frames of 20 ticks start at 20 ns, so that the first RAMP_EN rises 77.5 ns after the release, as in the
@@ -59,8 +60,8 @@ XIF vddb ireff bench_iref
 VIBZF ibzf ibzf_d 0
 XZF vddz 0 vx vct zoutf ibzf_d pdf frolt_zcd
 XLOAD outf 0 sky130_fd_pr__cap_mim_m3_1 w=16.37 l=16.37
-XRST vddb 0 outf rstf frolt_reset_switch
-XRF vddf 0 ireff outf enf rstf stopf ibzf pdf frolt_ramp_source
+XRST vddb 0 outf rstf pdf frolt_reset_switch
+XRF vddf 0 ireff outf enf rstf stopf ibzf pdf vcmb frolt_ramp_source
 
 * power-down: held throughout
 VDDP vddp 0 {vdd}
@@ -69,7 +70,8 @@ XIP vddb irefp_s bench_iref
 VIREFP irefp irefp_s 0
 VIBZP ibzp ibzp_d 0
 XZP vddz 0 vx vct zoutp ibzp_d pdp frolt_zcd
-XRP vddp 0 irefp 0 0 0 0 ibzp pdp frolt_ramp_source
+VCMP vcmp 0 0.75
+XRP vddp 0 irefp 0 0 0 0 ibzp pdp vcmp frolt_ramp_source
 
 .control
 set num_threads=1
@@ -122,7 +124,7 @@ echo "output_capacitance_ff = $&cl_ff"
 echo "output_capacitance_change_ff = $&dc_ff"
 
 * conversions, wake-up and power-down in one run
-save half outf stopf enf xrf.steerb xrf.vbc xrf.bp xrf.nb xrf.nco xrf.gco i(VDDF) i(VIBZF) i(VDDP) i(VIREFP) i(VIBZP)
+save half outf stopf enf xrf.steerb xrf.vbc xrf.bp xrf.nb xrf.nco xrf.gco i(VDDF) i(VIBZF) i(VDDP) i(VIREFP) i(VIBZP) i(VCMP)
 tran 20p 300n
 meas tran ts0 when v(stopf)=v(half) rise=1
 meas tran tb0 when v(xrf.steerb)=v(half) rise=1 from=$&ts0
@@ -182,11 +184,12 @@ meas tran z3 find i(VIBZF) at=245n
 let wake_ibz = abs(z0/z3 - 1)*100
 echo "wake_ibz_error_pct = $&wake_ibz"
 
-* power-down current into VDD, IREF and IBZ
+* power-down current into VDD, IREF, IBZ and VCM
 meas tran ipd avg i(VDDP) from=250n to=300n
 meas tran ipr avg i(VIREFP) from=250n to=300n
 meas tran ipz avg i(VIBZP) from=250n to=300n
-let pd_na = (abs(ipd) + abs(ipr) + abs(ipz))*1e9
+meas tran ipc avg i(VCMP) from=250n to=300n
+let pd_na = (abs(ipd) + abs(ipr) + abs(ipz) + abs(ipc))*1e9
 echo "powerdown_current_na = $&pd_na"
 .endc
 .end

@@ -8,7 +8,7 @@ VHOLD vout 0 DC 0.75 AC 1 PWL(0 {v_init} {t_phi2} {v_init} {t_phi2 + 0.2n} 0 {t_
 VEN2 en2 0 PWL(0 0 {t_phi2 + tick} 0 {t_phi2 + tick + 0.1n} {vdd})
 
 * stage parts on VOUT and VX that the testbench leaves out: reset switch and wiring estimates
-XRSW vdd 0 vout lo frolt_reset_switch
+XRSW vdd 0 vout lo lo frolt_reset_switch
 CWVOUT vout 0 8f
 CWVX vx 0 2f
 
@@ -21,7 +21,7 @@ VXQ vxq 0 0.75
 * reset switch alone, with the next stage's plates as its load
 VRSTQ rstq_source 0 PWL(0 0 1n 0 1.1n {vdd} 3.6n {vdd} 3.7n 0)
 RRSTQ rstq_source rstq 50
-XRSQ vdd 0 outq rstq frolt_reset_switch
+XRSQ vdd 0 outq rstq lo frolt_reset_switch
 XCOQ outq 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 .control

@@ -43,7 +43,7 @@ The stage is single-ended. Input and residue swing 0.35 V to 1.15 V about VCM = 
 | PHI1, PHI1E, PHI2 | input | VDD logic | Sampling, top-plate and charge-transfer phases |
 | LATCH | input | VDD logic | Sub-ADC strobe |
 | RST, RAMP_EN | input | VDD logic | Output reset tick and ramp window |
-| PD | input | VDD logic | Power-down: every bias gate goes to its rail and the IREF and ladder paths open |
+| PD | input | VDD logic | Power-down: every bias gate goes to its rail, the IREF and ladder paths open, VOUT is held at ground and the output cascode at VCM |
 | D1, D0 | output | VDD logic | Code 00, 01, 10 for D = −1, 0, +1 |
 
 ## Timing

@@ -28,7 +28,7 @@ The pins are listed in the order of the `frolt_stage` subcircuit.
 | PD | input | VDD logic | Power-down, driven by the sequencer's PD_BIAS |
 | D1, D0 | output | VDD logic | Code of the conversion |
 
-In power-down every bias gate goes to its rail and the IREF path and the sub-ADC's threshold ladder open.
+In power-down every bias gate goes to its rail, the IREF path and the sub-ADC's threshold ladder open, the reset switch holds VOUT at ground and the ramp source holds its output cascode at VCM, so that the first conversion after release starts as the later ones do.
 
 ## Operating conditions
 
