@@ -56,7 +56,7 @@ LABELS = {
     "frolt:powerdown_current_stretch": "Power-down current, sum of pins",
     "frolt_cap_pair:ratio": "Capacitor pair C1/C2 ratio error",
     "frolt_ramp_source:output_resistance": "Ramp source output resistance",
-    "frolt_zcd:delay": "Detector delay",
+    "frolt_zcd:delay": "Detector delay, VX ramped at 50 mV/ns",
 }
 
 

@@ -5,7 +5,8 @@ Frolt zero-crossing detector delay, gain and trip point
 .include $ROOT/tb/frolt_trim.spice
 
 * ramp at VX and its timing
-* The B2 ramp is scaled in the run so that VX rises at the stage's 50 mV/ns.
+* The B2 ramp is scaled in the run so that VX rises at 50 mV/ns, the slope of the detector's delay row.
+* The stage itself ramps VX at about 35 mV/ns to 42 mV/ns, on which the delay is longer.
 .param slope=50e6 ratio=2.4 vstart=0.2 vtop=0.1
 .param tfall=4n tstep=5n trise=8n pdon=0 tpd=1n
 .param tramp={trise + (vct_20msps + vtop - vstart)/slope}

@@ -67,6 +67,8 @@ The ramp current is steered to VOUT from the reset tick on, while the reset swit
 
 No stability or start-up bench applies to this stage. There is no linear feedback amplifier: the charge-transfer loop fires once a phase, since the detector stops the ramp once and the stop latch holds it stopped until the next ramp window, so there is no loop gain or phase margin to show. The detector's first stage uses cross-coupled loads at 0.9 of the diode width, below the ratio of 1 at which it would latch. Every bias is mirrored from IREF, which the bench draws out of the pin, and no block biases itself, so there is no second operating point and no start-up circuit. The wake-up bench covers the return of every bias after power-down.
 
+Hold PD asserted while the supply comes up and until IREF flows. The wake-up time counts from its release. With PD low during a fast supply ramp, the first conversions after power-up are wrong.
+
 ## Model and pipeline
 
 The stage model in `frolt/model.py` converts an input as Sections IV and V of "Design and behavioral simulation of comparator-based switched-capacitor circuits" (Wulff and Ytterdal) describe, with the terms that the transistors show: the detector's trip against the ramp time, the ramp source's own start, the output capacitance against VOUT, the charge after STOP, the drops behind the feedback, input and top-plate switches, the three DAC paths, C1/C2 and the noise. Its parameters come from block runs at the same corner (`tb/stage_model.sp` and `tb/switch_resistance.sp` through `frolt/stage_parameters.py`), with the drawn blocks extracted, and each bench prints them. The `model_agreement` bench runs the transfer bench on the transistors beside the block runs and compares the two gain errors. The `pipeline` bench chains seven stages at the corner's parameters and a 2-bit flash, converts a −1 dBFS tone of 409 cycles in 4096 points at 20 MS/s with noise from a fixed seed, and prints SNDR, SFDR, ENOB, the chain's offset and the room left to the ends of the code range. `doc/model.rst` gives the equations and the positive gain error's two terms, and `doc/linearity.rst` the INL and DNL from `make linearity`.
@@ -90,7 +92,7 @@ The figures below come from the last clean-clone `.ci/run`, of commit a3c6faa on
 | Power-down current, sum of pin magnitudes (`powerdown`) | ≤ 2 uA | | | | 1.06 | 47 % | met |
 | Input-referred noise at 85 C, estimate (`noise`) | ≤ 250 uV | 344.7 | | | | −38 % | pending |
 | Ramp source output resistance, 0.3 V to 1.2 V (`frolt_ramp_source`) | ≥ 3 Mohm | 8.46 | 6.19 | 5.34 | 10.45 | 78 % | met |
-| Detector delay (`frolt_zcd`) | ≤ 1.4 ns | 1.209 | 1.316 | 1.353 | 1.154 | 3.4 % | met |
+| Detector delay, VX ramped at 50 mV/ns (`frolt_zcd`) | ≤ 1.4 ns | 1.209 | 1.316 | 1.353 | 1.154 | 3.4 % | met |
 | Capacitor pair C1/C2 ratio error (`frolt_cap_pair`) | ±0.05 % | 0 | 0 | 0 | 0 | 100 % | met |
 | 9-bit pipeline SNDR, model (`pipeline`) | ≥ 50 dB | 52.01 | 51.80 | 52.06 | 51.12 | 2.2 % | met |
 | Model against transistors, gain error (`model_agreement`) | ≤ 0.15 pp | 0.014 | 0.078 | 0.033 | | 48 % | met |
@@ -99,7 +101,9 @@ The figures below come from the last clean-clone `.ci/run`, of commit a3c6faa on
 | Stretch: gain error at 40 MS/s (`transfer_40msps`) | ±0.4 % | run fails | | | | | printed only |
 | Stretch: power-down current (`powerdown`) | ≤ 0.2 uA | | | | 1.06 | | printed only |
 
-The gain error, wake-up, power and detector delay rows are met with less than the 30 % margin aimed for: the detector's delay and power were traded against each other within their limits (`doc/failures.rst`), and the wake-up figure is set by the sequencer's 17-tick wake count. With every residue near the top of the range the stage draws 0.778 mW at tt (`signoff sim signoff/design_checks.toml power_top --corner tt`), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt: its lowest in-range conversion (VIN 0.37 V) stays at reset, with VCT at 0.662 V. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +23.3 mV and the detector delay within 1.38 ns. The SNDR row keeps 1.1 dB at ff_hot, where the detector's noise is highest and the capacitors smallest, and the sequencer's worst setup path keeps 62 ps at the slow library. `doc/datasheet.md` gives every row with its plots, generated from the same run.
+The gain error, wake-up, power and detector delay rows are met with less than the 30 % margin aimed for: the detector's delay and power were traded against each other within their limits (`doc/failures.rst`), and the wake-up figure is set by the sequencer's 17-tick wake count. With every residue near the top of the range the stage draws 0.778 mW at tt (`signoff sim signoff/design_checks.toml power_top --corner tt`), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt: its lowest in-range conversion (VIN 0.37 V) stays at reset, with VCT at 0.662 V. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +23.3 mV and the detector delay, VX ramped at 50 mV/ns, within 1.38 ns. The SNDR row keeps 1.1 dB at ff_hot, where the detector's noise is highest and the capacitors smallest, and the sequencer's worst setup path keeps 62 ps at the slow library. `doc/datasheet.md` gives every row with its plots, generated from the same run.
+
+The gain error is fitted over 11 ascending input steps from 0.37 V to 1.13 V, and a sequence whose residues jump between the ends of the range can give a larger figure. The detector delay row ramps VX at 50 mV/ns. The stage ramps VX more slowly, at about 35 mV/ns to 42 mV/ns, and on that slope the delay is longer.
 
 ## Use
 

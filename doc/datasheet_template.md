@@ -71,6 +71,8 @@ The phases come from the sequencer (`rtl/frolt_sequencer.sv`), which counts 20 t
 
 When the sequencer's PD input is released, its two-flop synchroniser and a count of 17 ticks delay the first frame, so its ramp starts 77.5 ns to 80 ns after release and its residue is sampled 95 ns to 97.5 ns after release.
 
+Hold PD asserted while the supply comes up and until IREF flows. The wake-up time counts from its release. With PD low during a fast supply ramp, the first conversions after power-up are wrong.
+
 ## Specification
 
 <!-- datasheet: run -->
@@ -80,6 +82,8 @@ The ramp source, the detector and the capacitor pair are simulated from their ex
 Limits are inclusive. The margin is the distance from the worst figure to the limit as a share of the limit, so a negative margin is a missed limit. A row whose limit is 0 has no margin (n/a). Stretch rows are printed for information and are not part of the specification.
 
 <!-- datasheet: specification -->
+
+The residue gain error is fitted over 11 ascending input steps from 0.37 V to 1.13 V. A sequence whose residues jump between the ends of the range can give a larger figure. The detector delay is measured with VX ramped at 50 mV/ns. The stage ramps VX more slowly, at about 35 mV/ns to 42 mV/ns, and on that slope the delay is longer.
 
 ## Model
 
