@@ -54,18 +54,15 @@ What failed
 -----------
 
 - The sub-ADC's lower comparator decided below its threshold for an input 4 mV above it in all
-  three strobes at ss_cold_rc_low (9 code errors of ``sub_adc_check``). The tap kick is largest
-  there (34.8 mV) and the decision slowest (1.26 ns). The stage's +-100 mV redundancy absorbs
-  such an error, and no row of the stage misses there (offset +23.3 mV). It stands in
-  ``signoff/pending``.
+  three strobes at ss_cold_rc_low and at fs_cold (9 code errors of ``sub_adc_check`` at each).
+  Both are cold corners with slow NMOS, where the decision is slowest (1.28 ns and 1.32 ns), and
+  the tap kick is largest at ss_cold_rc_low (46.9 mV). The stage's +-100 mV redundancy absorbs
+  such an error, and no row of the stage misses there (offset +22.7 mV and -5.6 mV). It stands
+  in ``signoff/pending``.
 - The detector's first-stage gain falls to 4.5 at fs_hot and 7.5 at ff_hot_1v7, against 8 at
   the signed-off corners, because the loads' output conductance, which the 0.9 width ratio does
   not cancel, grows with fast NMOS and heat. The trip point and the delay hold there. It stands
   in ``signoff/pending``.
-- In 30 mismatch samples at ff_hot, 2 runs failed the offset bench's code check: the loading
-  stage's upper comparator gave 01 for residues of 0.870 V and 0.871 V, 20 mV above its
-  threshold, at the margin of the check. The other 28 span the range given below. It stands in
-  ``signoff/pending``.
 - Before the reset switch waited for the ramp source to steer its current away, 8 of the 30
   samples at ss_cold failed with a below-range conversion leaving reset (``doc/failures.rst``).
   The same run now passes, and the case stays covered by the function row at ss_hot, where the
@@ -86,30 +83,30 @@ review expected the gain to be worst.
      - Conversion error (mV)
    * - tt
      - +2.0
-     - +0.251
-     - 1.63
+     - +0.299
+     - 1.62
    * - ss_cold
-     - +0.4
-     - +0.204
-     - 1.01
+     - +0.1
+     - +0.266
+     - 1.40
    * - ss_hot
-     - +8.3
-     - +0.072
-     - 4.56
+     - +8.2
+     - +0.156
+     - 4.53
    * - ff_hot
      - +4.8
-     - +0.338
-     - 3.09
+     - +0.362
+     - 2.96
    * - ss_cold_rc_low
-     - +23.3
+     - +22.7
      -
      -
    * - ff_hot_1v7
-     - +9.8
-     - +0.262
-     - 5.58
+     - +9.5
+     - +0.301
+     - 5.36
    * - tt_rc_high
-     - -7.9
+     - -7.8
      -
      -
    * - tt_rc_low
@@ -117,21 +114,21 @@ review expected the gain to be worst.
      -
      -
    * - sf_cold
-     - -0.9
+     - -1.2
      -
      -
    * - sf_hot
-     - +10.4
-     - +0.223
-     - 5.74
+     - +10.2
+     - +0.260
+     - 5.61
    * - fs_cold
-     - -5.7
+     - -5.6
      -
      -
    * - fs_hot
-     - -3.6
-     - +0.200
-     - 2.78
+     - -3.4
+     - +0.227
+     - 2.94
 
 Thirty mismatch samples of the ``offset`` bench (``--samples`` left at its default of 30):
 
@@ -145,19 +142,19 @@ Thirty mismatch samples of the ``offset`` bench (``--samples`` left at its defau
      - Failed runs
    * - tt
      - +2.0
-     - -14.9 to +25.6
-     - 11.2
+     - -16.7 to +22.4
+     - 10.9
      - 0
    * - ss_cold
-     - +0.4
-     - -16.2 to +22.7
-     - 10.8
+     - +0.1
+     - -17.0 to +20.0
+     - 10.3
      - 0
    * - ff_hot
      - +4.8
-     - -15.3 to +32.3 (28 runs)
-     - 13.1
-     - 2 (code check, see above)
+     - -16.2 to +26.9
+     - 12.0
+     - 0
 
 Detector
 --------
@@ -178,7 +175,7 @@ Detector
      - -0.1
      - 386
    * - ss_cold
-     - 1.316
+     - 1.315
      - 12.4
      - -0.1
      - 337
@@ -193,45 +190,45 @@ Detector
      - -0.1
      - 437
    * - ss_cold_rc_low
-     - 1.381
+     - 1.380
      - 12.3
      - -0.1
-     - 325
+     - 323
    * - ff_hot_1v7
-     - 1.207
+     - 1.206
      - 7.53
      - -0.1
-     - 420
+     - 419
    * - tt_rc_high
-     - 1.241
-     - 11.0
+     - 1.240
+     - 10.9
      - -0.1
-     - 389
+     - 388
    * - tt_rc_low
-     - 1.244
-     - 11.0
+     - 1.243
+     - 10.9
      - -0.1
-     - 389
+     - 388
    * - sf_cold
-     - 1.219
+     - 1.218
      - 12.5
      - -0.1
-     - 357
+     - 356
    * - sf_hot
-     - 1.299
+     - 1.298
      - 11.3
      - -0.1
-     - 418
+     - 417
    * - fs_cold
      - 1.198
      - 9.91
      - -0.1
-     - 362
+     - 361
    * - fs_hot
      - 1.134
      - 4.50
      - -0.1
-     - 429
+     - 428
 
 The figures at the signed-off corners come from ``signoff run signoff/frolt_zcd.toml``.
 The trip point is found on a 0.2 mV grid.
@@ -256,12 +253,12 @@ and the README.
      - 6.19
      - 60.3
      - 8.9
-     - 0.38
+     - 0.37
    * - ff_hot_1v7
      - 5.57
      - 61.9
      - 12.0
-     - 0.27
+     - 0.26
    * - tt_rc_high
      - 8.46
      - 61.6
@@ -276,7 +273,7 @@ and the README.
      - 8.09
      - 60.8
      - 6.7
-     - 0.30
+     - 0.29
    * - sf_hot
      - 8.22
      - 62.1
@@ -286,12 +283,12 @@ and the README.
      - 8.32
      - 61.1
      - 5.9
-     - 0.28
+     - 0.27
    * - fs_hot
-     - 8.32
+     - 8.31
      - 62.3
      - 7.4
-     - 0.28
+     - 0.27
 
 Capacitor pair
 --------------
@@ -319,97 +316,97 @@ Sampling network and sub-ADC
      - 0.51
      - 15.6
      - 0
-     - 0.73
-     - 0.47
-     - 0.0
+     - 0.74
+     - 1.37
+     - +0.4
    * - ss_cold
      - 266
      - 0.08
      - 39.5
      - 0
-     - 1.26
-     - 0.59
-     - 0.1
+     - 1.28
+     - 1.49
+     - +0.1
    * - ss_hot
      - 301
      - 0.13
      - 38.6
      - 0
-     - 0.84
-     - 0.59
+     - 0.85
+     - 1.09
      - -1.2
    * - ff_hot
      - 121
      - 1.46
      - 16.9
      - 0
-     - 0.52
-     - 0.96
-     - -0.3
+     - 0.53
+     - 1.22
+     - +0.3
    * - ss_cold_rc_low
      - 266
      - 0.10
      - 34.8
      - 9
-     - 1.26
-     - 0.59
-     - 0.1
+     - 1.28
+     - 1.49
+     - +0.1
    * - ff_hot_1v7
      - 189
      - 0.47
      - 48.3
      - 0
-     - 0.51
-     - 0.99
-     - -1.2
+     - 0.52
+     - 1.17
+     - -1.3
    * - tt_rc_high
      - 151
      - 0.46
      - 17.4
      - 0
-     - 0.73
-     - 0.47
-     - 0.0
+     - 0.74
+     - 1.37
+     - +0.4
    * - tt_rc_low
      - 151
      - 0.57
      - 13.3
      - 0
-     - 0.73
-     - 0.47
-     - 0.0
+     - 0.74
+     - 1.37
+     - +0.4
    * - sf_cold
      - 116
      - 0.77
      - 84.2
      - 0
-     - 0.61
-     - 0.77
-     - -2.2
+     - 0.62
+     - 1.65
+     - -1.2
    * - sf_hot
      - 156
      - 0.78
      - 39.5
      - 0
-     - 0.50
-     - 0.85
+     - 0.51
+     - 1.27
      - -3.5
    * - fs_cold
      - 160
      - 0.26
      - 16.6
-     - 0
-     - 1.30
-     - 0.52
-     - +2.1
+     - 9
+     - 1.32
+     - 1.37
+     - +1.8
    * - fs_hot
      - 200
      - 0.34
      - 47.3
      - 0
-     - 0.85
-     - 0.67
-     - +0.4
+     - 0.86
+     - 0.99
+     - +0.1
 
 The benches are ``switch_resistance``, ``top_plate_injection``, ``sub_adc_check``,
 ``sub_adc_input_cap`` and ``comparator_offset`` (one comparator, no mismatch). The DAC path

@@ -258,8 +258,8 @@ Review of the faster detector and the delayed reset release
      - Gain error +0.39 % at ff_hot has no margin, and ss_hot was not shown; ff at 1.7 V and
        85 C may cross the limit.
      - Serious
-     - The transfer bench gives +0.251 %, +0.204 %, +0.072 % and +0.338 % at tt, ss_cold,
-       ss_hot and ff_hot, and +0.262 %, +0.223 % and +0.200 % at ff_hot_1v7, sf_hot and fs_hot.
+     - The transfer bench gives +0.299 %, +0.266 %, +0.156 % and +0.362 % at tt, ss_cold,
+       ss_hot and ff_hot, and +0.301 %, +0.260 % and +0.227 % at ff_hot_1v7, sf_hot and fs_hot.
        The delayed reset release lowered the gain error at tt from +0.32 % to +0.25 %, most
        likely because the switch-over kick has longer to settle before the ramp starts; no run
        has separated that term.
@@ -296,8 +296,8 @@ Review of the faster detector and the delayed reset release
      - Mismatch is about 10 mV sigma at the residue against the plan's 2 mV at VX, and the
        offset margin is thin at ss, -20 C with R and C low.
      - Minor
-     - Not changed. The offset mismatch row holds with -14.9 mV to +25.6 mV at tt, 30 samples at
-       ss_cold give -16.2 mV to +22.7 mV, and the nominal offset at ss_cold_rc_low is +23.3 mV.
+     - Not changed. The offset mismatch row holds with -16.7 mV to +22.4 mV at tt, 30 samples at
+       ss_cold give -17.0 mV to +20.0 mV, and the nominal offset at ss_cold_rc_low is +22.7 mV.
        Larger loads would cut the mismatch but lengthen the delay (see E1).
      - Offset mismatch row; ``offset`` at the crossed corners and 30 samples at ss_cold and
        ff_hot (``doc/crossed_corners.rst``).
