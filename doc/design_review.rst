@@ -233,8 +233,8 @@ Review of the faster detector and the delayed reset release
        which adds to the sampled kT/C and to the detector's gain from VX to the input, and the
        detector's loads add to its input pair's noise. Hand estimate 215 uV to 275 uV.
      - Serious
-     - The row is missed on the extraction: 344.7 uV at tt and 85 C (detector 304 uV, sampled charge 120 uV, ramp source
-       108 uV). The bench's sampled term now counts
+     - The row is missed on the extraction: 344.5 uV at tt and 85 C (detector 305 uV, sampled charge 120 uV, ramp source
+       107 uV). The bench's sampled term now counts
        the whole summing node through the feedback factor. The loads give 59 % of the detector's
        noise power and the input pair 25 % (``noise_contrib``); the fixes that would cut them cost
        delay past the locked 1.4 ns or power past 0.8 mW (``doc/failures.rst``).
@@ -250,8 +250,8 @@ Review of the faster detector and the delayed reset release
        gate's drop moves the trip by 1.9 mV over the range, +0.25 pp. The ramp source's current
        is still 2.5 % short of its settled value when the output is let go, +0.10 pp, and the
        charge after STOP follows the current at the stop, +0.07 pp (after F1 and F2 below). The
-       model measures these on the blocks and agrees with the transistors within 0.08 pp in the
-       clean-clone CI run of commit a3c6faa (``doc/model.rst``). The circuit is not changed; the
+       model measures these on the blocks and agrees with the transistors within 0.10 pp in the
+       clean-clone CI run of commit eb3931f (``doc/model.rst``). The circuit is not changed; the
        datasheet gives the VCT drive that the figures hold for.
      - Model agreement row at tt, ss_cold and ss_hot.
    * - E3
@@ -270,7 +270,7 @@ Review of the faster detector and the delayed reset release
      - Serious if so
      - No fault: the first-stage outputs, the clamp bias and the replica are pulled to ground and
        the second-stage mirror to VDD in power-down. The detector draws 1.08 nA at ff_hot in
-       power-down, and the stage draws 1.06 uA at ff_hot.
+       power-down, and the stage draws 1.16 uA at ff_hot.
      - ``detector`` at ff_hot; power-down row.
    * - E5
      - The delayed reset release is an open-loop race against the ramp source's steering (0.19 ns
@@ -306,7 +306,7 @@ Review of the faster detector and the delayed reset release
        near the top could add about 43 uW.
      - Minor
      - The power bench visits all three codes. With every residue near the top
-       (``power_top``) the stage draws 0.778 mW at tt, within the 0.8 mW row.
+       (``power_top``) the stage draws 0.779 mW at tt, within the 0.8 mW row.
      - ``power_top`` in ``design_checks.toml``; power row.
    * - E10
      - The ramp source's headroom at ss_cold with the larger current is not shown.

@@ -42,6 +42,7 @@ LABELS = {
     "frolt:offset": "Residue offset, VCT at its trim",
     "frolt:offset_mismatch": "Residue offset, mismatch samples",
     "frolt:wakeup": "Wake-up to 0.8 mV",
+    "frolt:wakeup_range_ends": "Wake-up to 0.8 mV from a full power-down, VIN 0.36 V and 1.14 V",
     "frolt:power": "Power at 20 MS/s",
     "frolt:powerdown_current": "Power-down current, sum of pins",
     "frolt:noise": "Input-referred noise at 85 C, estimate",
@@ -424,10 +425,9 @@ def corner_cell(row, corner):
     values = sorted(value.value for value in row.values if value.corner == corner)
     if not values:
         return "not measured"
-    text = formatted(values[0], signed(row.spec))
-    if len(values) > 1:
-        text += f" to {formatted(values[-1], signed(row.spec))}"
-    return text
+    low = formatted(values[0], signed(row.spec))
+    high = formatted(values[-1], signed(row.spec))
+    return low if low == high else f"{low} to {high}"
 
 
 def cell(text):
@@ -629,9 +629,16 @@ def gain_offset_plot(plt, configuration, values):
                 axis.plot([position] * len(found), found, "o", markersize=4, color=colour(corners, corner))
             elif corner in spec.corners:
                 axis.annotate("not measured", (position, 0), ha="center", fontsize=6, rotation=90)
-        for limit in (spec.minimum, spec.maximum):
-            if limit is not None:
-                axis.axhline(limit, color="0.3", linestyle="--", linewidth=0.8)
+        limits = [limit for limit in (spec.minimum, spec.maximum) if limit is not None]
+        for limit in limits:
+            axis.axhline(limit, color="0.3", linestyle="--", linewidth=0.8)
+        # Keep both limit lines inside the frame
+        shown_values = limits + [value.value for value in values[name]]
+        if name == "offset":
+            shown_values += [value.value for value in values["offset_mismatch"]]
+        low, high = min(shown_values), max(shown_values)
+        pad = 0.08 * (high - low or 1.0)
+        axis.set_ylim(low - pad, high + pad)
         axis.set_xticks(range(len(corners)), corners)
         axis.set_xlim(-0.6, len(corners) - 0.4)
         axis.set_ylabel(f"{title} ({spec.unit})")

@@ -98,7 +98,7 @@ Agreement with the transistors
 
 The ``model_agreement`` bench runs ``tb/transfer.sp`` on the transistors beside the block runs,
 converts the same eleven inputs with the model, and fits both with the transfer bench's fit.
-The clean-clone ``.ci/run`` of commit a3c6faa on 2026-12-21 gave:
+The clean-clone ``.ci/run`` of commit eb3931f on 2026-12-22 gave:
 
 .. list-table::
    :header-rows: 1
@@ -108,17 +108,17 @@ The clean-clone ``.ci/run`` of commit a3c6faa on 2026-12-21 gave:
      - Model
      - Difference
    * - tt
-     - +0.251 %
-     - +0.265 %
-     - +0.014 pp
+     - +0.299 %
+     - +0.336 %
+     - +0.036 pp
    * - ss_cold
-     - +0.204 %
-     - +0.283 %
-     - +0.078 pp
+     - +0.266 %
+     - +0.365 %
+     - +0.099 pp
    * - ss_hot
-     - +0.072 %
-     - +0.039 %
-     - -0.033 pp
+     - +0.156 %
+     - +0.113 %
+     - -0.044 pp
 
 The residues of the model sit 4 mV to 10 mV below the transistors'. The model leaves out the
 next stage's injection when its top plate opens at the sample, about +10 mV at tt in the

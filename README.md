@@ -79,29 +79,30 @@ The sequencer is placed and routed with the stock OpenROAD flow on sky130hd (`ma
 
 ## Results
 
-The figures below come from the last clean-clone `.ci/run`, of commit a3c6faa on 2026-12-21 (`make check`, which runs `signoff run` on `signoff/frolt.toml` and on each drawn block's configuration; each leaves its figures in `build/signoff/NAME/spec/values.csv`), with VCT at 0.689 V. The ramp source, the detector and the capacitor pair are simulated from their extracted layouts (capacitance only) in every bench. The sampling network, the reset switch, the sub-ADC and its comparators are simulated from their schematics, so signoff reports the stage's rows as "on the schematic". The last line of `signoff run` decides what is signed off, and `signoff/pending` lists every row that is not met or not built. The margin is the distance from the worst figure to the limit, as a share of the limit.
+The figures below come from the clean-clone `.ci/run` of commit eb3931f on 2026-12-22 (`make check`, which runs `signoff run` on `signoff/frolt.toml` and on each drawn block's configuration; each leaves its figures in `build/signoff/NAME/spec/values.csv`), with VCT at 0.689 V. The ramp source, the detector and the capacitor pair are simulated from their extracted layouts (capacitance only) in every bench. The sampling network, the reset switch, the sub-ADC and its comparators are simulated from their schematics, so signoff reports the stage's rows as "on the schematic". The last line of `signoff run` decides what is signed off, and `signoff/pending` lists every row that is not met or not built. The margin is the distance from the worst figure to the limit, as a share of the limit.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Margin | State |
 |---|---|---|---|---|---|---|---|
-| Conversion error (`transfer`) | ≤ 30 mV | 1.63 | 1.01 | 4.56 | 3.09 | 85 % | met |
-| Residue gain error (`transfer`) | ±0.4 % | +0.251 | +0.204 | +0.072 | +0.338 | 15 % | met |
-| Residue offset, VCT set at tt (`offset`) | ±50 mV | +2.0 | +0.4 | +8.3 | +4.8 | 83 % | met |
-| Residue offset, 30 mismatch samples at tt (`offset`) | ±50 mV | −14.9 to +25.6 | | | | 49 % | met |
+| Conversion error (`transfer`) | ≤ 30 mV | 1.62 | 1.40 | 4.53 | 2.96 | 85 % | met |
+| Residue gain error (`transfer`) | ±0.4 % | +0.299 | +0.266 | +0.156 | +0.362 | 9.5 % | met |
+| Residue offset, VCT set at tt (`offset`) | ±50 mV | +2.0 | +0.1 | +8.2 | +4.8 | 84 % | met |
+| Residue offset, 30 mismatch samples at tt (`offset`) | ±50 mV | −16.7 to +22.4 | | | | 55 % | met |
 | Wake-up to 0.8 mV, worst of three inputs (`wakeup`) | ≤ 100 ns | 96.42 | 96.46 | 96.45 | 96.41 | 3.5 % | met |
-| Power at 20 MS/s (`power`) | ≤ 0.8 mW | 0.748 | | | | 6.5 % | met |
-| Power-down current, sum of pin magnitudes (`powerdown`) | ≤ 2 uA | | | | 1.06 | 47 % | met |
-| Input-referred noise at 85 C, estimate (`noise`) | ≤ 250 uV | 344.7 | | | | −38 % | pending |
+| Wake-up to 0.8 mV from a full power-down, VIN 0.36 V and 1.14 V (`wakeup_ends`) | ≤ 100 ns | 96.40 | 96.44 | 96.43 | 96.39 | 3.6 % | met |
+| Power at 20 MS/s (`power`) | ≤ 0.8 mW | 0.749 | | | | 6.4 % | met |
+| Power-down current, sum of pin magnitudes (`powerdown`) | ≤ 2 uA | | | | 1.16 | 42 % | met |
+| Input-referred noise at 85 C, estimate (`noise`) | ≤ 250 uV | 344.5 | | | | −38 % | pending |
 | Ramp source output resistance, 0.3 V to 1.2 V (`frolt_ramp_source`) | ≥ 3 Mohm | 8.46 | 6.19 | 5.34 | 10.45 | 78 % | met |
-| Detector delay, VX ramped at 50 mV/ns (`frolt_zcd`) | ≤ 1.4 ns | 1.209 | 1.316 | 1.353 | 1.154 | 3.4 % | met |
+| Detector delay, VX ramped at 50 mV/ns (`frolt_zcd`) | ≤ 1.4 ns | 1.209 | 1.315 | 1.353 | 1.154 | 3.3 % | met |
 | Capacitor pair C1/C2 ratio error (`frolt_cap_pair`) | ±0.05 % | 0 | 0 | 0 | 0 | 100 % | met |
-| 9-bit pipeline SNDR, model (`pipeline`) | ≥ 50 dB | 52.01 | 51.80 | 52.06 | 51.12 | 2.2 % | met |
-| Model against transistors, gain error (`model_agreement`) | ≤ 0.15 pp | 0.014 | 0.078 | 0.033 | | 48 % | met |
+| 9-bit pipeline SNDR, model (`pipeline`) | ≥ 50 dB | 51.72 | 51.81 | 52.02 | 50.85 | 1.7 % | met |
+| Model against transistors, gain error (`model_agreement`) | ≤ 0.15 pp | 0.036 | 0.099 | 0.044 | | 34 % | met |
 | Sequencer testbench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | | | | met |
 | Sequencer setup slack, hold slack, routing violations (OpenROAD, `sequencer_flow`) | ≥ 0 ns, ≥ 0 ns, 0 | 0.062, 0.168, 0 | | | | | met |
 | Stretch: gain error at 40 MS/s (`transfer_40msps`) | ±0.4 % | run fails | | | | | printed only |
-| Stretch: power-down current (`powerdown`) | ≤ 0.2 uA | | | | 1.06 | | printed only |
+| Stretch: power-down current (`powerdown`) | ≤ 0.2 uA | | | | 1.16 | | printed only |
 
-The gain error, wake-up, power and detector delay rows are met with less than the 30 % margin aimed for: the detector's delay and power were traded against each other within their limits (`doc/failures.rst`), and the wake-up figure is set by the sequencer's 17-tick wake count. With every residue near the top of the range the stage draws 0.778 mW at tt (`signoff sim signoff/design_checks.toml power_top --corner tt`), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt: its lowest in-range conversion (VIN 0.37 V) stays at reset, with VCT at 0.662 V. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +22.7 mV and the detector delay, VX ramped at 50 mV/ns, within 1.38 ns. The SNDR row keeps 1.1 dB at ff_hot, where the detector's noise is highest and the capacitors smallest, and the sequencer's worst setup path keeps 62 ps at the slow library. `doc/datasheet.md` gives every row with its plots, generated from the same run.
+The gain error, wake-up, power, detector delay and SNDR rows are met with less than the 30 % margin aimed for: the detector's delay and power were traded against each other within their limits (`doc/failures.rst`), and the wake-up figure is set by the sequencer's 17-tick wake count. With every residue near the top of the range the stage draws 0.779 mW at tt (`signoff sim signoff/design_checks.toml power_top --corner tt`), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt: its lowest in-range conversion (VIN 0.37 V) stays at reset, with VCT at 0.662 V. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +22.7 mV and the detector delay, VX ramped at 50 mV/ns, within 1.38 ns. The SNDR row keeps 0.85 dB at ff_hot, where the detector's noise is highest and the capacitors smallest, and the sequencer's worst setup path keeps 62 ps at the slow library. `doc/datasheet.md` gives every row with its plots, generated from the same run.
 
 The gain error is fitted over 11 ascending input steps from 0.37 V to 1.13 V, and a sequence whose residues jump between the ends of the range can give a larger figure. The detector delay row ramps VX at 50 mV/ns. The stage ramps VX more slowly, at about 35 mV/ns to 42 mV/ns, and on that slope the delay is longer.
 
@@ -140,6 +141,6 @@ Each bench was timed alone at tt on an otherwise idle machine (`signoff sim CONF
 | `model_agreement` (model, three decks) | 310 |
 | `sequencer_flow` (OpenROAD, two threads) | 93 |
 
-The two model benches were timed before the model took the ramp source's start, a change that added no simulation.
+The two model benches were timed before the model took the ramp source's start, a change that added no simulation. `wakeup_ends` has not been timed alone: in the clean-clone run below, with eight runs side by side, each of its eight runs took 174 s to 207 s.
 
-A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` of commit a3c6faa with an empty HOME and `../shared` beside the clone took 37.7 minutes on eight cores (2259 s: tests 22 s, the stage's rows 1581 s, its faults 416 s, the three drawn blocks about 4 minutes). That is within the 45 minutes allowed but over the 30-minute aim: the model benches add a block run and, for the agreement, a transfer run at each of their corners, and the planted DAC fault reruns the pipeline bench at all four. Every configuration's lock check passed.
+A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` of commit eb3931f with an empty HOME and `../shared` beside the clone took 25.1 minutes on eight cores (1505 s: tests 18 s, the stage's rows 1107 s, its faults 210 s, the tools, the build and the three drawn blocks 170 s), within the 30-minute aim. Every configuration's lock check passed.
