@@ -16,7 +16,7 @@ include mk/datasheet.mk
 include mk/model.mk
 
 # Run the stage at the typical corner and print its figures
-stage: rtl
+stage: rtl layout
 	$(SIGNOFF) sim signoff/frolt.toml transfer --corner tt
 
 test:

@@ -47,8 +47,9 @@ outside CI, at eight more corners:
 The corners are in ``signoff/crossed_corners.toml``. Every figure below comes from one
 ``signoff sim signoff/design_checks.toml BENCH --corner CORNER --samples 0`` (the capacitor pair
 from ``signoff/cap_pair_checks.toml``), on the extracted ramp source, detector and capacitor pair,
-with VCT at 0.689 V as set at tt. The four signed-off corners are listed beside them where the same
-bench was run there.
+with VCT at 0.689 V as set at tt, run on the circuits of commit f9a08e9 on 2026-12-22. The four
+signed-off corners are listed beside them where the same bench was run there, from the clean-clone
+CI run of commit eb3931f on 2026-12-22, whose circuits are those of f9a08e9.
 
 What failed
 -----------
@@ -230,7 +231,8 @@ Detector
      - -0.1
      - 428
 
-The figures at the signed-off corners come from ``signoff run signoff/frolt_zcd.toml``.
+The figures at the signed-off corners come from ``signoff run signoff/frolt_zcd.toml`` in the
+clean-clone CI run of commit eb3931f on 2026-12-22.
 The trip point is found on a 0.2 mV grid.
 
 Ramp source

@@ -111,14 +111,14 @@ The gain error is fitted over 11 ascending input steps from 0.37 V to 1.13 V, an
 `signoff` is a tool that this project needs; it is installed on the project's machines (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make            # compile the sequencer and run the stage at the typical corner
+make            # compile the sequencer, draw the blocks and run the stage at the typical corner
 make check      # run the tests and every sign-off configuration
 make flow       # place and route the sequencer into build/flow
 make linearity  # INL and DNL of the 9-bit pipeline model at every corner, not run in CI
 make datasheet RUN="..."  # doc/datasheet.md and doc/plots/ from build/signoff, naming the run
 ```
 
-`make check` is what continuous integration runs, through `.ci/run`, which also installs the Python packages in `requirements.txt`. The sequencer is compiled with Icarus Verilog into `build/rtl/frolt_sequencer.vvp`, which every deck loads through d_cosim, so `make rtl` must run before any bench.
+`make check` is what continuous integration runs, through `.ci/run`, which also installs the Python packages in `requirements.txt`. The sequencer is compiled with Icarus Verilog into `build/rtl/frolt_sequencer.vvp`, which every deck loads through d_cosim, and the stage benches read the drawn blocks from `build/layout/`, so `make rtl` and `make layout` must run before any bench; `make` runs both.
 
 ## Run times
 
