@@ -126,6 +126,10 @@ ramp source, detector and capacitor pair; the rest of the stage is simulated fro
 Review of the first cut on transistors
 --------------------------------------
 
+The figures in the Fix column were recorded on 2026-12-21, at commits 56b2418 and 2bc499a, on the
+design of that day; later changes of the circuit are in the third table and in
+``doc/failures.rst``.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -219,6 +223,9 @@ Review of the first cut on transistors
 Review of the faster detector and the delayed reset release
 -----------------------------------------------------------
 
+The figures in the Fix column come from the clean-clone CI run of commit eb3931f on 2026-12-22
+unless the row names another run.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -235,8 +242,9 @@ Review of the faster detector and the delayed reset release
      - Serious
      - The row is missed on the extraction: 344.5 uV at tt and 85 C (detector 305 uV, sampled charge 120 uV, ramp source
        107 uV). The bench's sampled term now counts
-       the whole summing node through the feedback factor. The loads give 59 % of the detector's
-       noise power and the input pair 25 % (``noise_contrib``); the fixes that would cut them cost
+       the whole summing node through the feedback factor. The loads give 60 % of the noise
+       power at the detector's first-stage output and the input pair 25 % (``noise_contrib`` at
+       85 C on the schematic, commit 5c25448 on 2026-12-22); the fixes that would cut them cost
        delay past the locked 1.4 ns or power past 0.8 mW (``doc/failures.rst``).
      - Noise row, pending; ``noise_contrib`` in ``design_checks.toml``.
    * - E2
@@ -249,7 +257,8 @@ Review of the faster detector and the delayed reset release
        its value at a ramp time of 2.9 ns, 1.47 mV at 11.8 ns at tt), which with the feedback
        gate's drop moves the trip by 1.9 mV over the range, +0.25 pp. The ramp source's current
        is still 2.5 % short of its settled value when the output is let go, +0.10 pp, and the
-       charge after STOP follows the current at the stop, +0.07 pp (after F1 and F2 below). The
+       charge after STOP follows the current at the stop, +0.07 pp (after F1 and F2 below; these terms come from
+       the model at commit e116adf, ``doc/model.rst``). The
        model measures these on the blocks and agrees with the transistors within 0.10 pp in the
        clean-clone CI run of commit eb3931f (``doc/model.rst``). The circuit is not changed; the
        datasheet gives the VCT drive that the figures hold for.
@@ -260,7 +269,8 @@ Review of the faster detector and the delayed reset release
      - Serious
      - The transfer bench gives +0.299 %, +0.266 %, +0.156 % and +0.362 % at tt, ss_cold,
        ss_hot and ff_hot, and +0.301 %, +0.260 % and +0.227 % at ff_hot_1v7, sf_hot and fs_hot.
-       The delayed reset release lowered the gain error at tt from +0.32 % to +0.25 %, most
+       The delayed reset release lowered the gain error at tt from +0.32 % to +0.25 % (figures
+       recorded at commit 56b2418 on 2026-12-21), most
        likely because the switch-over kick has longer to settle before the ramp starts; no run
        has separated that term.
      - Gain row at every corner; ``transfer`` at ff_hot_1v7, sf_hot and fs_hot in
@@ -289,8 +299,8 @@ Review of the faster detector and the delayed reset release
        35 mV/ns to 42 mV/ns.
      - Minor
      - The locked row stays as written. The noise bench measures the delay on the stage's own
-       ramp (1.41 ns at tt and 85 C), and the model takes it from held conversions on the
-       stage's own slope (1.37 ns at tt, 1.55 ns at ss_cold, 1.58 ns at ss_hot, to STOP).
+       ramp (1.40 ns at tt and 85 C), and the model takes it from held conversions on the
+       stage's own slope (1.38 ns at tt, 1.55 ns at ss_cold, 1.59 ns at ss_hot, to STOP).
      - Noise bench (``detector_delay_ns``); ``td_N_ns`` of the model benches.
    * - E8
      - Mismatch is about 10 mV sigma at the residue against the plan's 2 mV at VX, and the
@@ -306,13 +316,13 @@ Review of the faster detector and the delayed reset release
        near the top could add about 43 uW.
      - Minor
      - The power bench visits all three codes. With every residue near the top
-       (``power_top``) the stage draws 0.779 mW at tt, within the 0.8 mW row.
+       (``power_top``, commit 5c25448 on 2026-12-22) the stage draws 0.779 mW at tt, within the 0.8 mW row.
      - ``power_top`` in ``design_checks.toml``; power row.
    * - E10
      - The ramp source's headroom at ss_cold with the larger current is not shown.
      - Minor
      - At ss_cold the output resistance is at least 6.19 Mohm up to 1.2 V, and the output
-       capacitance grows by 8.85 fF from 0.35 V to 1.15 V.
+       capacitance grows by 8.86 fF from 0.35 V to 1.15 V.
      - ``signoff sim signoff/frolt_ramp_source.toml ramp_source --corner ss_cold``.
 
 Review of the stage model

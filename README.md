@@ -102,7 +102,7 @@ The figures below come from the clean-clone `.ci/run` of commit eb3931f on 2026-
 | Stretch: gain error at 40 MS/s (`transfer_40msps`) | ±0.4 % | run fails | | | | | printed only |
 | Stretch: power-down current (`powerdown`) | ≤ 0.2 uA | | | | 1.16 | | printed only |
 
-The gain error, wake-up, power, detector delay and SNDR rows are met with less than the 30 % margin aimed for: the detector's delay and power were traded against each other within their limits (`doc/failures.rst`), and the wake-up figure is set by the sequencer's 17-tick wake count. With every residue near the top of the range the stage draws 0.779 mW at tt (`signoff sim signoff/design_checks.toml power_top --corner tt`), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt: its lowest in-range conversion (VIN 0.37 V) stays at reset, with VCT at 0.662 V. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +22.7 mV and the detector delay, VX ramped at 50 mV/ns, within 1.38 ns. The SNDR row keeps 0.85 dB at ff_hot, where the detector's noise is highest and the capacitors smallest, and the sequencer's worst setup path keeps 62 ps at the slow library. `doc/datasheet.md` gives every row with its plots, generated from the same run.
+The gain error, wake-up, power, detector delay and SNDR rows are met with less than the 30 % margin aimed for: the detector's delay and power were traded against each other within their limits (`doc/failures.rst`), and the wake-up figure is set by the sequencer's 17-tick wake count. With every residue near the top of the range the stage draws 0.779 mW at tt (`signoff sim signoff/design_checks.toml power_top --corner tt` at commit 5c25448 on 2026-12-22), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt: its lowest in-range conversion (VIN 0.37 V) stays at reset, with VCT at 0.662 V. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +22.7 mV and the detector delay, VX ramped at 50 mV/ns, within 1.38 ns. The SNDR row keeps 0.85 dB at ff_hot, where the detector's noise is highest and the capacitors smallest, and the sequencer's worst setup path keeps 62 ps at the slow library. `doc/datasheet.md` gives every row with its plots, generated from the same run.
 
 The gain error is fitted over 11 ascending input steps from 0.37 V to 1.13 V, and a sequence whose residues jump between the ends of the range can give a larger figure. The detector delay row ramps VX at 50 mV/ns. The stage ramps VX more slowly, at about 35 mV/ns to 42 mV/ns, and on that slope the delay is longer.
 
