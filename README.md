@@ -143,4 +143,4 @@ Each bench was timed alone at tt on an otherwise idle machine (`signoff sim CONF
 
 The two model benches were timed before the model took the ramp source's start, a change that added no simulation. `wakeup_ends` has not been timed alone: in the clean-clone run below, with eight runs side by side, each of its eight runs took 174 s to 207 s.
 
-A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` of commit eb3931f with an empty HOME and `../shared` beside the clone took 25.1 minutes on eight cores (1505 s: tests 18 s, the stage's rows 1107 s, its faults 210 s, the tools, the build and the three drawn blocks 170 s), within the 30-minute aim. Every configuration's lock check passed.
+A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` of commit a58636c with an empty HOME and `../shared` beside the clone took 28.6 minutes on eight cores on 2026-12-22 (1715 s: tests 16 s, the stage's rows 1340 s, its faults 191 s, the tools, the build and the three drawn blocks 168 s), within the 30-minute aim; the datasheet generated from it matches doc/datasheet.md, which comes from the clean-clone run of eb3931f, in every figure and plot, and that run of eb3931f took 25.1 minutes (1505 s), most of the difference in the stage's rows (1107 s there). Every configuration's lock check passed.
