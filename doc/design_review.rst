@@ -9,6 +9,8 @@ with the change alone, added E1 to E10 (third table). Each row gives the failing
 severity, the fix, and the test or run that covers it. Where nothing covers a case yet, the row
 says so, and the part stands in ``signoff/pending``. Figures marked "extracted" come from the drawn
 ramp source, detector and capacitor pair; the rest of the stage is simulated from its schematic.
+The figures in the Fix and Covered columns of the first table were recorded on 2026-12-20 at
+commits 5aa5e99, e2ac235 and 4e89695, except R8's, recorded at 56b2418 on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -257,11 +259,11 @@ unless the row names another run.
        its value at a ramp time of 2.9 ns, 1.47 mV at 11.8 ns at tt), which with the feedback
        gate's drop moves the trip by 1.9 mV over the range, +0.25 pp. The ramp source's current
        is still 2.5 % short of its settled value when the output is let go, +0.10 pp, and the
-       charge after STOP follows the current at the stop, +0.07 pp (after F1 and F2 below; these terms come from
-       the model at commit e116adf, ``doc/model.rst``). The
-       model measures these on the blocks and agrees with the transistors within 0.10 pp in the
-       clean-clone CI run of commit eb3931f (``doc/model.rst``). The circuit is not changed; the
-       datasheet gives the VCT drive that the figures hold for.
+       charge after STOP follows the current at the stop, +0.07 pp (after F1 and F2 below; these
+       terms come from the model at commit e116adf, ``doc/model.rst``). The model measures these
+       on the blocks and agrees with the transistors within 0.10 pp in the clean-clone CI run of
+       commit eb3931f, and again in that of 618ade8 (``doc/model.rst``). The circuit is not
+       changed; the datasheet gives the VCT drive that the figures hold for.
      - Model agreement row at tt, ss_cold and ss_hot.
    * - E3
      - Gain error +0.39 % at ff_hot has no margin, and ss_hot was not shown; ff at 1.7 V and
@@ -296,10 +298,12 @@ unless the row names another run.
      - Wake-up row at every corner.
    * - E7
      - The detector's delay row is measured at 50 mV/ns at VX, while the stage ramps VX at about
-       35 mV/ns to 42 mV/ns.
+       35 mV/ns to 42 mV/ns (the review's figure; the run in the Fix column gives less).
      - Minor
-     - The locked row stays as written. The noise bench measures the delay on the stage's own
-       ramp (1.40 ns at tt and 85 C), and the model takes it from held conversions on the
+     - The locked row stays as written. The stage ramps VX at 28 mV/ns to 32 mV/ns over the
+       four corners (``slope_mv_ns`` times ``beta`` of the ``pipeline`` bench, clean-clone CI
+       run of commit 618ade8 on 2026-12-22). The noise bench measures the delay on the stage's
+       own ramp (1.40 ns at tt and 85 C), and the model takes it from held conversions on the
        stage's own slope (1.38 ns at tt, 1.55 ns at ss_cold, 1.59 ns at ss_hot, to STOP).
      - Noise bench (``detector_delay_ns``); ``td_N_ns`` of the model benches.
    * - E8
@@ -391,7 +395,8 @@ power-down at both ends of the input range.
      - Fix
      - Covered by
    * - W1
-     - After a full power-down the first residue was 0.87 mV off at ss_hot with 1.14 V.
+     - After a full power-down the first residue was 0.87 mV off at ss_hot with 1.14 V (recorded
+       at commit f9a08e9 on 2026-12-22, ``doc/failures.rst``).
      - Serious
      - VOUT held at ground and the output cascode at VCM in power-down, comparator tails precharged.
      - Range-end wake-up row at every corner.

@@ -1,11 +1,15 @@
 Design failures
 ===============
 
-Each failure below was met in simulation while the first cut of the stage was built. The runs
-named are ``signoff sim`` runs at the typical corner unless another corner is given.
+Each failure below was met in simulation. The runs named are ``signoff sim`` runs at the typical
+corner unless another corner is given. Under each heading stand the commits at which the note's
+figures were written down, with their dates; each figure comes from a run of the design as it
+stood when it was written down.
 
 Low-threshold mirror with no output resistance
 ----------------------------------------------
+
+Figures recorded at commit 5aa5e99 on 2026-12-20.
 
 The first ramp source used pfet_01v8_lvt for the mirror and the main device. Its output
 resistance came out at 0.5 Mohm to 0.8 Mohm (the ramp-source bench of the time), and the stage's gain error
@@ -18,6 +22,8 @@ higher, and the cascodes are standard-threshold too.
 Cascode source left floating after the stop
 -------------------------------------------
 
+Figures recorded at commit 5aa5e99 on 2026-12-20.
+
 With the steering switch open after the stop, the node between the switch and the output
 cascode kept feeding VOUT in subthreshold until the residue was sampled. The charge it gave up
 depended on the time between the stop and the sample, so on the residue, and the first loop
@@ -28,6 +34,8 @@ the cascode gate against the charge that arrives there.
 Cascode gate bias slow to wake
 ------------------------------
 
+Figures recorded at commit 5aa5e99 on 2026-12-20.
+
 Pulling the cascode gate to VDD in power-down left its 300 fF, charged by 10 uA, about 45 ns
 from its bias after release, before any settling. The gate is now pulled to ground in
 power-down and the bias diode's source is opened, so on release the diode recharges the node
@@ -36,6 +44,8 @@ value, at 96.4 ns.
 
 Detector noise
 --------------
+
+Figures recorded at commit 5aa5e99 on 2026-12-20.
 
 The first detector had diode loads with a first-stage gain near 2 and a delay of 0.84 ns, and
 its input-referred noise estimate was about 775 uV. Noise of this detector goes as
@@ -47,6 +57,8 @@ detector delay grew to about 1.4 ns, and the estimate is still above the specifi
 Below-range conversion not held at reset
 ----------------------------------------
 
+Figures recorded at commit 5aa5e99 on 2026-12-20.
+
 A conversion whose residue target is below range must leave VOUT at reset. With a 2 um reset
 switch, VOUT and the next stage's plates had not settled when the ramp window opened, and the
 output read 61 mV. The reset switch is now 6 um with its own driver, so the node settles within
@@ -54,6 +66,8 @@ the 2.5 ns reset tick.
 
 Transmission gates change the output capacitance
 ------------------------------------------------
+
+Figures recorded at commits 5aa5e99, e2ac235 and 4e89695 on 2026-12-20.
 
 The next stage's input transmission gates present their PMOS channel to VOUT only above about
 0.45 V, so the capacitance seen from VOUT changes by about 60 fF across the residue range, and
@@ -68,6 +82,8 @@ gain error at tt came to +0.17 % (``signoff run``, ``transfer`` at tt).
 Next stage's top plate left behind the ramp
 --------------------------------------------
 
+Figures recorded at commits e2ac235 and 4e89695 on 2026-12-20.
+
 At ss_cold every residue fell by about 300 mV after the stop. The top-plate switch of the
 loading stage, 1.5 um of NMOS beside a small PMOS at VCM, had 7 kohm at ss_cold and 2 kohm at tt.
 It carries the ramp current of both of the next stage's plates, so the top plate rose by about
@@ -79,12 +95,16 @@ at ss_cold, and that corner stands in ``signoff/pending``.
 Cascode gate tie too weak at ss_cold
 ------------------------------------
 
+Figures recorded at commit e2ac235 on 2026-12-20.
+
 The switch that ties the stopped output cascode's gate to its source was a standard-VT PMOS.
 The source sits near 1.4 V, about one standard threshold above its gate drive, so at ss_cold
 the tie did not close and the gate was left near ground. The switch is now an LVT PMOS.
 
 Detector bias late after wake-up
 --------------------------------
+
+Figures recorded at commit dec51d0 on 2026-12-20.
 
 At ss_hot the first residue after release sat 2.3 mV above its settled value, so the wake-up
 took 146 ns against 100 ns. The NMOS mirror in the ramp source, which sinks the detector's bias
@@ -99,6 +119,8 @@ it is listed in ``signoff/pending``.
 
 Top-plate switch that left its charge on the summing node
 ---------------------------------------------------------
+
+Figures recorded at commit 7df0adb on 2026-12-21.
 
 The next stage's top-plate switch carries the ramp current of both of its plates, and its drop is
 an offset that follows the switch's resistance over corners. The standard-VT switch, 6 um of NMOS
@@ -115,6 +137,8 @@ the fall of the phase (``signoff sim signoff/design_checks.toml top_plate_inject
 Sub-ADC taps still settling after release
 -----------------------------------------
 
+Figures recorded at commit 7df0adb on 2026-12-21.
+
 The ladder is opened in power-down, so both taps rise to VREFP. With 12.5 kohm units and 1 pF on
 each tap, the low tap at ss_hot settled with a time constant near 19 ns and was 13 mV high at the
 first decision after release, 71 ns later. An input 15 mV above 0.65 V then took D = -1, and its
@@ -128,6 +152,8 @@ just above each threshold and near the top, gives 96.45 ns for all three
 Comparator offset against the code check
 ----------------------------------------
 
+Figures recorded at commit 7df0adb on 2026-12-21.
+
 The loading stage's code check trusts its comparators to 20 mV. The input pair of 1 um2 gave
 7.5 mV of offset sigma over 30 mismatch samples (``signoff sim signoff/design_checks.toml
 comparator_offset``), so 3 sigma alone exceeded the margin. The pair is now 6/0.6 um (3.6 um2),
@@ -137,6 +163,8 @@ side's capacitance rather than far below it.
 
 Kickback against the next stage's code check
 --------------------------------------------
+
+Figures recorded at commit 1949e88 on 2026-12-21.
 
 The loading stage decides on VOUT half a tick after its top plate has opened, when VOUT keeps only
 about 230 fF, while each tap has 400 fF. The first cut's kickback devices, NMOS capacitors from each
@@ -157,6 +185,8 @@ the difference between the kicks on VOUT and on the tap is -2.9 mV at 0.66 V, an
 Bootstrap devices over-stressed at their edges
 ----------------------------------------------
 
+Figures recorded at commit e13a801 on 2026-12-21.
+
 The stress bench runs the stage at ff_hot with a 1.15 V input and prints, for each bootstrap
 device, the largest voltage between any two of drain, gate and source. Gate to bulk is left out,
 because once the channel is inverted the oxide sees the gate against the channel. With 1.8 V
@@ -176,6 +206,8 @@ over the range at tt (``switch_resistance``).
 Detector second stage starved by the saturated first stage
 ----------------------------------------------------------
 
+Figures recorded at commit facc02f on 2026-12-21.
+
 The first redesign of the detector gave its first stage a diode load with a cross-coupled
 pair beside it, and fed the second stage from copies of the load currents through PMOS mirrors
 of L = 0.5 um. With the ramp starting at 0.2 V, the cross-coupled device on the idle side pulled
@@ -189,6 +221,8 @@ one. The second stage now takes about 0.3 ns, and the delay is 1.05 ns at tt.
 Detector gain low at ff_hot
 ---------------------------
 
+Figures recorded at commit facc02f on 2026-12-21.
+
 With the LVT input pair at L = 0.5 um and the cross-coupled loads at 0.85 of the diode width,
 the first-stage gain was 9.6 at ss_cold but 6.1 at ff_hot (``detector`` at ff_hot), because the
 input pair's output conductance, which adds to the loads' difference conductance, grows at the
@@ -199,6 +233,8 @@ more gain but added about 0.3 ns of delay at ss_cold.
 Detector leakage in power-down
 ------------------------------
 
+Figures recorded at commit facc02f on 2026-12-21.
+
 The detector drew 116 nA in power-down at ff_hot (``detector`` at ff_hot). The leakage came from
 minimum-length PMOS that are off with their gates at VDD: the power-down inverter, the output
 inverter and the replica pair, 13 nA to 45 nA each. These now have L = 0.18 um to 0.25 um,
@@ -206,6 +242,8 @@ and the detector draws 2.9 nA at ff_hot with no change in delay.
 
 Ramp source out of headroom at 1.7 V
 ------------------------------------
+
+Figures recorded at commits 44b9b27 and 5dfce73 on 2026-12-21.
 
 The first ramp source ran its cascode bias diode at a high current density and its output
 cascode at about 0.28 V of overdrive, so the stack needed about 0.65 V where 0.5 V is left at
@@ -226,6 +264,8 @@ cascode halves it but loses the output resistance at ss_hot.
 Cascode gate kicked at every start
 ----------------------------------
 
+Figures recorded at commit 44b9b27 on 2026-12-21.
+
 With the cascode bias cut to a few microamps for power, the charge that the output cascode's gate
 brings back from its tie at each start lifted vbc by tens of millivolts, and vbc was still
 relaxing during the ramp. The node's charge then flowed into VOUT by an amount that grew with the
@@ -236,6 +276,8 @@ out about the same charge on the same edge, and the bias carries 8.7 uA.
 Weak tie on the stopped cascode
 -------------------------------
 
+Figures recorded at commit 44b9b27 on 2026-12-21.
+
 The single LVT PMOS that ties the stopped cascode's gate to its source is weak once the tied
 node falls below 1 V. While the gate caught up, the source went on discharging into VOUT, and
 less so near the top of the range, where the drain-source voltage was small, so the charge after
@@ -243,6 +285,8 @@ the stop fell with the output level. The tie is now a transmission gate.
 
 Ramp source leaking in power-down
 ---------------------------------
+
+Figures recorded at commits 44b9b27 (2026-12-21) and f9a08e9 (2026-12-22).
 
 The mirror gate is pulled to ground in power-down so that the diode recharges it at full strength
 on release, which leaves the main device on. With only the off dump switch between it and ground,
@@ -256,6 +300,8 @@ VCM in power-down (below) raised the block's figure to 397 nA.
 Mirror noise in the ramp
 ------------------------
 
+Figures recorded at commit 44b9b27 on 2026-12-21.
+
 The ramp source's noise over the detector delay was 176 uV at the input, mostly the diode's and
 the IREF sink's noise multiplied by the mirror ratio of about 3. A 1 pF capacitor on the mirror
 gate puts its pole near 20 MHz, and the term is now 117 uV
@@ -265,6 +311,8 @@ mirror past the 75 ns that the wake-up allows.
 
 Upper comparator near its threshold at ff_hot
 ---------------------------------------------
+
+Figures recorded at commit 5a4c6c0 on 2026-12-21.
 
 The wake-up bench first used 0.865 V for the input above the upper threshold. At ff_hot every
 conversion of that input, not only the first after release, took D = 0
@@ -278,6 +326,8 @@ of the first cut's failing wake-up, and gives 96.4 ns at ff_hot.
 Detector first stage saturating on the ramp
 -------------------------------------------
 
+Figures recorded at commit 2c773c5 on 2026-12-21.
+
 With the cross-coupled loads at 0.9 of the diode width, the first stage is linear only while
 the two load currents are within about 10 % of each other, a few millivolts at the input. On a
 ramp from 0.2 V the idle output sat about 0.9 V below the busy one and had to climb back at the
@@ -290,6 +340,8 @@ mismatch move a1 from 7.2 to 12.4 across 16 samples.
 Detector slowed by its own wiring
 ---------------------------------
 
+Figures recorded at commit 2c773c5 on 2026-12-21.
+
 The schematic detector reached OUT 1.05 ns after the crossing at tt, but the first drawn block
 took 2.25 ns (``detector`` at tt on the extracted block). Extraction put 33 fF on each
 first-stage output and 15 fF to 23 fF on each second-stage node, against 2 fF estimated, and the
@@ -300,6 +352,8 @@ output inverters were widened about threefold. The extracted delay came to 1.35 
 
 Detector delay over the limit at the slow corners
 -------------------------------------------------
+
+Figures recorded at commit a75cc96 on 2026-12-21.
 
 The drawn detector of the previous note took 1.40 ns at tt, 1.54 ns at ss_cold and 1.57 ns at
 ss_hot (``signoff sim signoff/frolt_zcd.toml detector``), and the stage's gain error at ss_cold
@@ -318,6 +372,8 @@ ss_hot and 1.15 ns at ff_hot, and the detector draws 383 uA at tt against 249 uA
 Delayed reset too slow once drawn
 ---------------------------------
 
+Figures recorded at commit 5dfce73 on 2026-12-21.
+
 The current was steered to VOUT by a copy of RST delayed through four inverters, which also held
 it there until run was up. With the wiring of the drawn block the chain took about 2 ns, so the
 switch-over and its kick on the cascode gate fell at the start of the ramp, and the lowest residue
@@ -331,6 +387,8 @@ extraction), so STOP now cuts it.
 Detector bias kicked through the wiring
 ---------------------------------------
 
+Figures recorded at commit 5dfce73 on 2026-12-21.
+
 In the first drawing the NMOS mirror gate that sets the detector's bias ran on the track beside the
 stop latch's output. The latch switches during the reset tick, and a femtofarad of coupling moved
 the bias by several percent for a few nanoseconds into the ramp, so the detector's delay depended
@@ -342,6 +400,8 @@ to the supplies, with quiet nets between them and any net that switches, and the
 Mirror fingers narrower in the drawing
 --------------------------------------
 
+Figures recorded at commit 5dfce73 on 2026-12-21.
+
 The mirror diode and the main device are drawn as 4 um fingers in pairs around each drain, while
 the schematic had 8 um fingers. The narrower fingers raise the mirror gate, so the 4 um copy that
 feeds the NMOS mirror carried less current on the extraction than on the schematic, and with it
@@ -350,6 +410,8 @@ mirror and the cascode bias are sized from them.
 
 Reset switch opening before the ramp was steered away
 -----------------------------------------------------
+
+Figures recorded at commit a75cc96 on 2026-12-21.
 
 With the faster detector, the below-range conversion of the transfer bench (VIN 0.2 V) left
 reset at ss_hot: VRES came to 0.116 V against the bench's 0.1 V
@@ -365,6 +427,8 @@ at 4 mV. The ramp loses up to 1.2 ns of its 17.5 ns window, where about 3 ns wer
 
 Noise out of reach within the delay and power limits
 ----------------------------------------------------
+
+Figures recorded at commits 56b2418 and fcf74f1 on 2026-12-21.
 
 The input-referred noise estimate has missed the specification's 250 uV at tt and 85 C in every
 version of the detector:
@@ -395,6 +459,8 @@ with its best figure.
 
 First residue after a full power-down
 -------------------------------------
+
+Figures recorded at commit f9a08e9 on 2026-12-22.
 
 A wake-up bench that releases the stage once from an operating point taken in power-down, with VIN
 at 0.36 V or 1.14 V (``wakeup_ends``), gave a first residue 0.871 mV above its settled value at

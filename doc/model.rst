@@ -90,15 +90,15 @@ figure.
 
 The held conversions also print the threshold pin's own shift at each crossing
 (``vct_shift_N_mv``), which is part of dVc. The transients take steps of at most 10 ps. Halved
-to 5 ps at tt, the model's gain error moved by 0.0007 pp, under a tenth of the agreement row's
-margin.
+to 5 ps at tt at commit 46d81b9 on 2026-12-21, the model's gain error moved by 0.0007 pp, under a
+tenth of the agreement row's margin.
 
 Agreement with the transistors
 ------------------------------
 
 The ``model_agreement`` bench runs ``tb/transfer.sp`` on the transistors beside the block runs,
 converts the same eleven inputs with the model, and fits both with the transfer bench's fit.
-The clean-clone ``.ci/run`` of commit eb3931f on 2026-12-22 gave:
+The clean-clone ``.ci/run`` of commit 618ade8 on 2026-12-22 gave:
 
 .. list-table::
    :header-rows: 1
@@ -120,9 +120,10 @@ The clean-clone ``.ci/run`` of commit eb3931f on 2026-12-22 gave:
      - +0.113 %
      - -0.044 pp
 
-The residues of the model sit 4 mV to 10 mV below the transistors'. The model leaves out the
-next stage's injection when its top plate opens at the sample, about +10 mV at tt in the
-transfer bench's run, the clock feedthrough of the phases after the crossing, and the 0.8 mV
+In the same run the residues of the model sit 5.9 mV to 9.0 mV below the transistors'
+(``model_offset_mv`` against ``transistor_offset_mv``). The model leaves out the next stage's
+injection when its top plate opens at the sample, about +10 mV at tt in the transfer bench's
+run at commit 9eeaf5b on 2026-12-21, the clock feedthrough of the phases after the crossing, and the 0.8 mV
 by which the sub-ADC's ladder pulls the references toward VCM. These are offsets and level
 shifts, which the gain fit takes apart from the gain.
 
@@ -146,7 +147,8 @@ digital correction into 9 bits over 0.35 V to 1.15 V. The ``pipeline`` bench con
 -1 dBFS tone of 409 cycles in 4096 points at 20 MS/s (1.997 MHz) with noise from a fixed seed,
 and prints the SNDR, SFDR and ENOB (``frolt/spectrum.py``), the chain's offset referred to the
 input and the room left to the ends of the code range. It writes the spectrum to
-``spectrum.dat`` in its run folder. The same run gave:
+``spectrum.dat`` in its run folder. The clean-clone ``.ci/run`` of commit 618ade8 on 2026-12-22
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -159,35 +161,35 @@ input and the room left to the ends of the code range. It writes the spectrum to
      - Room
      - Noise per stage
    * - tt
-     - 52.01 dB
-     - 62.5 dB
-     - 8.35
-     - -6.6 mV
-     - 36.5 mV
-     - 301 uV
+     - 51.72 dB
+     - 62.4 dB
+     - 8.30
+     - -7.1 mV
+     - 36.0 mV
+     - 319 uV
    * - ss_cold
-     - 51.80 dB
-     - 61.0 dB
+     - 51.81 dB
+     - 61.7 dB
      - 8.31
-     - -6.0 mV
-     - 37.1 mV
+     - -6.7 mV
+     - 36.3 mV
      - 290 uV
    * - ss_hot
-     - 52.06 dB
-     - 61.7 dB
-     - 8.36
-     - +2.5 mV
-     - 40.8 mV
-     - 319 uV
+     - 52.02 dB
+     - 62.4 dB
+     - 8.35
+     - +2.0 mV
+     - 41.2 mV
+     - 318 uV
    * - ff_hot
-     - 51.12 dB
-     - 61.9 dB
-     - 8.20
-     - -6.7 mV
-     - 36.4 mV
+     - 50.85 dB
+     - 60.8 dB
+     - 8.15
+     - -7.1 mV
+     - 35.8 mV
      - 391 uV
 
-With the noise term left out, the tt parameters of the same block runs give 53.4 dB, held
-down by the harmonics of the gain error that all seven stages share (SFDR 62.7 dB), so the
-detector's noise costs the rest. ff_hot, with the highest noise and the smallest capacitors,
-leaves 1.1 dB.
+With the noise term left out, the tt parameters of the clean-clone ``.ci/run`` of commit e116adf
+on 2026-12-21 gave 53.4 dB, held down by the harmonics of the gain error that all seven stages
+share (SFDR 62.7 dB), so the detector's noise costs the rest. In the run of 618ade8, ff_hot,
+with the highest noise and the smallest capacitors, leaves 0.85 dB.

@@ -79,7 +79,7 @@ The sequencer is placed and routed with the stock OpenROAD flow on sky130hd (`ma
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit eb3931f on 2026-12-22 (`make check`, which runs `signoff run` on `signoff/frolt.toml` and on each drawn block's configuration; each leaves its figures in `build/signoff/NAME/spec/values.csv`), with VCT at 0.689 V. The ramp source, the detector and the capacitor pair are simulated from their extracted layouts (capacitance only) in every bench. The sampling network, the reset switch, the sub-ADC and its comparators are simulated from their schematics, so signoff reports the stage's rows as "on the schematic". The last line of `signoff run` decides what is signed off, and `signoff/pending` lists every row that is not met or not built. The margin is the distance from the worst figure to the limit, as a share of the limit.
+The figures below come from the clean-clone `.ci/run` of commit 618ade8 on 2026-12-22 (`make check`, which runs `signoff run` on `signoff/frolt.toml` and on each drawn block's configuration; each leaves its figures in `build/signoff/NAME/spec/values.csv`), with VCT at 0.689 V. The ramp source, the detector and the capacitor pair are simulated from their extracted layouts (capacitance only) in every bench. The sampling network, the reset switch, the sub-ADC and its comparators are simulated from their schematics, so signoff reports the stage's rows as "on the schematic". The last line of `signoff run` decides what is signed off, and `signoff/pending` lists every row that is not met or not built. The margin is the distance from the worst figure to the limit, as a share of the limit.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Margin | State |
 |---|---|---|---|---|---|---|---|
@@ -102,9 +102,9 @@ The figures below come from the clean-clone `.ci/run` of commit eb3931f on 2026-
 | Stretch: gain error at 40 MS/s (`transfer_40msps`) | ±0.4 % | run fails | | | | | printed only |
 | Stretch: power-down current (`powerdown`) | ≤ 0.2 uA | | | | 1.16 | | printed only |
 
-The gain error, wake-up, power, detector delay and SNDR rows are met with less than the 30 % margin aimed for: the detector's delay and power were traded against each other within their limits (`doc/failures.rst`), and the wake-up figure is set by the sequencer's 17-tick wake count. With every residue near the top of the range the stage draws 0.779 mW at tt (`signoff sim signoff/design_checks.toml power_top --corner tt` at commit 5c25448 on 2026-12-22), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt: its lowest in-range conversion (VIN 0.37 V) stays at reset, with VCT at 0.662 V. At the eight crossed corners of `doc/crossed_corners.rst` the offset stays within +22.7 mV and the detector delay, VX ramped at 50 mV/ns, within 1.38 ns. The SNDR row keeps 0.85 dB at ff_hot, where the detector's noise is highest and the capacitors smallest, and the sequencer's worst setup path keeps 62 ps at the slow library. `doc/datasheet.md` gives every row with its plots, generated from the same run.
+The gain error, wake-up, power, detector delay and SNDR rows are met with less than the 30 % margin aimed for: the detector's delay and power were traded against each other within their limits (`doc/failures.rst`), and the wake-up figure is set by the sequencer's 17-tick wake count. With every residue near the top of the range the stage draws 0.779 mW at tt (`signoff sim signoff/design_checks.toml power_top --corner tt` at commit 5c25448 on 2026-12-22), since the detector draws more while VX is below VCT. The noise estimate counts the sampled charge on the whole summing node, the detector's noise at its first-stage output over its gain, and the ramp source's noise over the detector delay. The 40 MS/s stretch run fails its own check at tt: its lowest in-range conversion (VIN 0.37 V) stays at reset, with VCT at 0.662 V. At the eight crossed corners of `doc/crossed_corners.rst`, run on the circuits of commit f9a08e9 on 2026-12-22, the offset stays within +22.7 mV and the detector delay, VX ramped at 50 mV/ns, within 1.38 ns. The SNDR row keeps 0.85 dB at ff_hot, where the detector's noise is highest and the capacitors smallest, and the sequencer's worst setup path keeps 62 ps at the slow library. `doc/datasheet.md` gives every row with its plots, generated from the same run.
 
-The gain error is fitted over 11 ascending input steps from 0.37 V to 1.13 V, and a sequence whose residues jump between the ends of the range can give a larger figure. The detector delay row ramps VX at 50 mV/ns. The stage ramps VX more slowly, at about 35 mV/ns to 42 mV/ns, and on that slope the delay is longer.
+The gain error is fitted over 11 ascending input steps from 0.37 V to 1.13 V, and a sequence whose residues jump between the ends of the range can give a larger figure. The detector delay row ramps VX at 50 mV/ns. The stage ramps VX more slowly, at 28 mV/ns to 32 mV/ns over the four corners (`slope_mv_ns` times `beta` of the `pipeline` bench's block runs), and on that slope the delay is longer.
 
 ## Use
 
@@ -122,25 +122,24 @@ make datasheet RUN="..."  # doc/datasheet.md and doc/plots/ from build/signoff, 
 
 ## Run times
 
-Each bench was timed alone at tt on an otherwise idle machine (`signoff sim CONFIG BENCH --corner tt --samples 0`). A deck bench is one single-thread ngspice run. The model benches run their decks side by side, each on one thread: `pipeline` the block runs and the switch deck, `model_agreement` those and the transfer deck.
+Each bench was timed alone at tt, one after another on an otherwise idle machine, at commit 618ade8 on 2026-12-22 (`signoff sim CONFIG BENCH --corner tt --samples 0`; `sequencer` and `sequencer_flow` take no corner). A deck bench is one single-thread ngspice run. The model benches run their decks side by side, each on one thread: `pipeline` the block runs and the switch deck, `model_agreement` those and the transfer deck. `noise` exits with 1 because its row is missed, and `transfer_40msps` because its own check fails, each after its simulation has run in full.
 
 | Bench | Seconds |
 |---|---|
-| `transfer` | 275 |
-| `offset` | 81 |
-| `wakeup` | 465 |
-| `power` | 215 |
-| `powerdown` | 84 |
-| `noise` (at 85 C) | 237 |
-| `transfer_40msps` | 385 |
+| `transfer` | 227 |
+| `offset` | 75 |
+| `wakeup` | 203 |
+| `wakeup_ends`, VIN 0.36 V and 1.14 V | 174, 208 |
+| `power` | 95 |
+| `powerdown` | 56 |
+| `noise` (at 85 C) | 103 |
+| `transfer_40msps` | 159 |
 | `sequencer` (Icarus) | 1 |
-| `detector` (`frolt_zcd`) | 69 |
-| `ramp_source` (`frolt_ramp_source`) | 121 |
-| `cap_pair` (`frolt_cap_pair`) | 6 |
-| `pipeline` (model, two decks) | 204 |
-| `model_agreement` (model, three decks) | 310 |
-| `sequencer_flow` (OpenROAD, two threads) | 93 |
+| `detector` (`frolt_zcd`) | 57 |
+| `ramp_source` (`frolt_ramp_source`) | 58 |
+| `cap_pair` (`frolt_cap_pair`) | 5 |
+| `pipeline` (model, two decks) | 97 |
+| `model_agreement` (model, three decks) | 141 |
+| `sequencer_flow` (OpenROAD, two threads) | 82 |
 
-The two model benches were timed before the model took the ramp source's start, a change that added no simulation. `wakeup_ends` has not been timed alone: in the clean-clone run below, with eight runs side by side, each of its eight runs took 174 s to 207 s.
-
-A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` of commit a58636c with an empty HOME and `../shared` beside the clone took 28.6 minutes on eight cores on 2026-12-22 (1715 s: tests 16 s, the stage's rows 1340 s, its faults 191 s, the tools, the build and the three drawn blocks 168 s), within the 30-minute aim; the datasheet generated from it matches doc/datasheet.md, which comes from the clean-clone run of eb3931f, in every figure and plot, and that run of eb3931f took 25.1 minutes (1505 s), most of the difference in the stage's rows (1107 s there). Every configuration's lock check passed.
+A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` of commit a58636c with an empty HOME and `../shared` beside the clone took 28.6 minutes on eight cores on 2026-12-22 (1715 s: tests 16 s, the stage's rows 1340 s, its faults 191 s, the tools, the build and the three drawn blocks 168 s), within the 30-minute aim. Every configuration's lock check passed.

@@ -41,7 +41,7 @@ In power-down every bias gate goes to its rail, the IREF path and the sub-ADC's 
 | VREFP, VCM, VREFN | 1.15 V, 0.75 V, 0.35 V |
 | VCT | 0.689 V, trimmed at tt |
 
-In the testbenches each reference is driven through 50 ohm with 10 pF at the pin, and VCT through 1 kohm with 2 pF. The figures hold for this drive, and where you place the stage, the references and VCT should be decoupled at least as well. The detector kicks VCT by a few millivolts at the start of each transfer, and the part of the kick that is left at the crossing depends on the residue: with this drive it adds about +0.2 percentage points to the gain error at tt (`doc/model.rst`). A stiffer VCT lowers the gain error, and a softer one raises it.
+In the testbenches each reference is driven through 50 ohm with 10 pF at the pin, and VCT through 1 kohm with 2 pF. The figures hold for this drive, and where you place the stage, the references and VCT should be decoupled at least as well. The detector kicks VCT by a few millivolts at the start of each transfer, and the part of the kick that is left at the crossing depends on the residue: with this drive it adds about +0.2 percentage points to the gain error at tt (`doc/model.rst`, from the model at commit e116adf on 2026-12-21). A stiffer VCT lowers the gain error, and a softer one raises it.
 
 The specification is judged at four corners:
 
@@ -83,11 +83,11 @@ Limits are inclusive. The margin is the distance from the worst figure to the li
 
 <!-- datasheet: specification -->
 
-The residue gain error is fitted over 11 ascending input steps from 0.37 V to 1.13 V. A sequence whose residues jump between the ends of the range can give a larger figure. The detector delay is measured with VX ramped at 50 mV/ns. The stage ramps VX more slowly, at about 35 mV/ns to 42 mV/ns, and on that slope the delay is longer.
+The residue gain error is fitted over 11 ascending input steps from 0.37 V to 1.13 V. A sequence whose residues jump between the ends of the range can give a larger figure. The detector delay is measured with VX ramped at 50 mV/ns. The stage ramps VX more slowly, at 28 mV/ns to 32 mV/ns over the four corners (the output's slope times the feedback factor in the model bench's block runs), and on that slope the delay is longer.
 
 ## Model
 
-The pipeline SNDR and the model agreement come from the stage model in `frolt/model.py`, which follows the output model and design equations of "Design and behavioral simulation of comparator-based switched-capacitor circuits" (Wulff and Ytterdal, Sections IV and V). Its parameters come from block simulations at the same corner in the same run, with the drawn blocks extracted. `doc/model.rst` gives its equations and parameters. The model's residues sit 4 mV to 10 mV below the transistors' because it leaves out the next stage's injection at the sample, which is an offset. The SNDR uses seven stages at one corner's parameters, a 2-bit flash and a −1 dBFS tone of 409 cycles in 4096 points at 20 MS/s.
+The pipeline SNDR and the model agreement come from the stage model in `frolt/model.py`, which follows the output model and design equations of "Design and behavioral simulation of comparator-based switched-capacitor circuits" (Wulff and Ytterdal, Sections IV and V). Its parameters come from block simulations at the same corner in the same run, with the drawn blocks extracted. `doc/model.rst` gives its equations and parameters. In the run named above, the model's residues sit 5.9 mV to 9.0 mV below the transistors' because it leaves out the next stage's injection at the sample, which is an offset. The SNDR uses seven stages at one corner's parameters, a 2-bit flash and a −1 dBFS tone of 409 cycles in 4096 points at 20 MS/s.
 
 ## Plots
 
