@@ -122,24 +122,24 @@ make datasheet RUN="..."  # doc/datasheet.md and doc/plots/ from build/signoff, 
 
 ## Run times
 
-Each bench was timed alone at tt, one after another on an otherwise idle machine, at commit 618ade8 on 2026-12-22 (`signoff sim CONFIG BENCH --corner tt --samples 0`; `sequencer` and `sequencer_flow` take no corner). A deck bench is one single-thread ngspice run. The model benches run their decks side by side, each on one thread: `pipeline` the block runs and the switch deck, `model_agreement` those and the transfer deck. `noise` exits with 1 because its row is missed, and `transfer_40msps` because its own check fails, each after its simulation has run in full.
+Each bench was timed alone at tt, one after another on an otherwise idle machine, at commit 618ade8 on 2026-12-22 (`signoff sim CONFIG BENCH --corner tt --samples 0`; `sequencer` and `sequencer_flow` take no corner). A deck bench is one single-thread ngspice run. The model benches run their decks side by side, each on one thread: `pipeline` the block runs and the switch deck, `model_agreement` those and the transfer deck. `noise` exits with 1 because its row is missed, and `transfer_40msps` because its own check fails, each after its simulation has run in full. An earlier pass of the same list, with document tools running beside it, took up to 1.7 times as long (227 s for `transfer`), so these times vary with the load.
 
 | Bench | Seconds |
 |---|---|
-| `transfer` | 227 |
-| `offset` | 75 |
-| `wakeup` | 203 |
-| `wakeup_ends`, VIN 0.36 V and 1.14 V | 174, 208 |
-| `power` | 95 |
-| `powerdown` | 56 |
-| `noise` (at 85 C) | 103 |
-| `transfer_40msps` | 159 |
+| `transfer` | 132 |
+| `offset` | 60 |
+| `wakeup` | 166 |
+| `wakeup_ends`, VIN 0.36 V and 1.14 V | 164, 165 |
+| `power` | 75 |
+| `powerdown` | 39 |
+| `noise` (at 85 C) | 86 |
+| `transfer_40msps` | 153 |
 | `sequencer` (Icarus) | 1 |
-| `detector` (`frolt_zcd`) | 57 |
-| `ramp_source` (`frolt_ramp_source`) | 58 |
-| `cap_pair` (`frolt_cap_pair`) | 5 |
-| `pipeline` (model, two decks) | 97 |
-| `model_agreement` (model, three decks) | 141 |
-| `sequencer_flow` (OpenROAD, two threads) | 82 |
+| `detector` (`frolt_zcd`) | 58 |
+| `ramp_source` (`frolt_ramp_source`) | 56 |
+| `cap_pair` (`frolt_cap_pair`) | 4 |
+| `pipeline` (model, two decks) | 90 |
+| `model_agreement` (model, three decks) | 134 |
+| `sequencer_flow` (OpenROAD, two threads) | 73 |
 
 A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` of commit a58636c with an empty HOME and `../shared` beside the clone took 28.6 minutes on eight cores on 2026-12-22 (1715 s: tests 16 s, the stage's rows 1340 s, its faults 191 s, the tools, the build and the three drawn blocks 168 s), within the 30-minute aim. Every configuration's lock check passed.
