@@ -142,4 +142,4 @@ Each bench was timed alone at tt, one after another on an otherwise idle machine
 | `model_agreement` (model, three decks) | 134 |
 | `sequencer_flow` (OpenROAD, two threads) | 73 |
 
-A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` of commit a58636c with an empty HOME and `../shared` beside the clone took 28.6 minutes on eight cores on 2026-12-22 (1715 s: tests 16 s, the stage's rows 1340 s, its faults 191 s, the tools, the build and the three drawn blocks 168 s), within the 30-minute aim. Every configuration's lock check passed.
+A full `signoff run signoff/frolt.toml` runs these at every corner of their rows, 30 mismatch samples of `offset` at tt, and the planted faults, eight at a time. A clean-clone `.ci/run` of commit f8bc12a with an empty HOME and `../shared` beside the clone took 21.9 minutes on eight cores on 2026-12-22 (1312 s: tests 12 s, the stage's rows 926 s, its faults 224 s, the tools, the build and the three drawn blocks 150 s), within the 30-minute aim; its figures equal those of the run of 618ade8 above. Earlier clean-clone runs of the same circuits took 24.7 to 28.6 minutes. Every configuration's lock check passed.
